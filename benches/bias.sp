@@ -1,0 +1,72 @@
+Sibtau bias block
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/sibtau_bias.spice
+.include ../spice/sibtau_input.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2
+
+* supplies, measured vdd apart from the bench's own
+vsupply vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* iref from a PMOS current source on the measured vdd
+iset irgate 0 20u
+xirdiode irgate irgate vbench vbench sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=6.87u pd=6.87u
+xirsource iref irgate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=6.87u pd=6.87u
+
+* enable through a kit buffer, low from 3 us
+ven en_a 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+xbuf en en_a vbench 0 sg13g2_buf_2
+
+* device under test and the input network that loads vb
+xbias iref en vb vbr vbi is_ref if_ref isv_ref vdd 0 sibtau_bias
+xinput in term vb 0 sibtau_input
+ccouple in src 1n
+rsource src 0 50
+
+* receivers, diode-connected as in the core, follower and servo
+vis is_ref is_load 0
+xisload is_load is_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
+vif if_ref if_load 0
+xifload if_load if_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
+visv isv_ref isv_load 0
+xisvload isv_load isv_load 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+
+.control
+set num_threads=1
+save vb vbr vbi i(vsupply) i(vis) i(vif) i(visv)
+
+* run awake, then asleep for 5 us
+echo bias: transient awake to 3 us then asleep to 8 us
+tran 2n 8u 0 10n
+meas tran vb_awake avg v(vb) from=2.5u to=3u
+meas tran vbr_awake avg v(vbr) from=2.5u to=3u
+meas tran vbi_awake avg v(vbi) from=2.5u to=3u
+meas tran is_awake avg i(vis) from=2.5u to=3u
+meas tran if_awake avg i(vif) from=2.5u to=3u
+meas tran isv_awake avg i(visv) from=2.5u to=3u
+meas tran idd_awake avg i(vsupply) from=2.5u to=3u
+meas tran idd_asleep avg i(vsupply) from=7u to=8u
+meas tran vb_asleep avg v(vb) from=7u to=8u
+
+* report
+echo bias: results
+let is_ref_ua = is_awake*1e6
+let if_ref_ua = if_awake*1e6
+let isv_ref_ua = isv_awake*1e6
+let idd_active_ua = -idd_awake*1e6
+let idd_sleep_ua = -idd_asleep*1e6
+echo "vb_v = $&vb_awake"
+echo "vbr_v = $&vbr_awake"
+echo "vbi_v = $&vbi_awake"
+echo "is_ref_ua = $&is_ref_ua"
+echo "if_ref_ua = $&if_ref_ua"
+echo "isv_ref_ua = $&isv_ref_ua"
+echo "idd_active_ua = $&idd_active_ua"
+echo "idd_sleep_ua = $&idd_sleep_ua"
+echo "vb_sleep_v = $&vb_asleep"
+.endc
+.end

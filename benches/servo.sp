@@ -1,0 +1,35 @@
+Sibtau drain servo loop gain
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include cells.inc
+.param vdd=1.2
+
+vsupply vdd 0 {vdd}
+vemf emf 0 dc 0
+.include chain.inc
+.include static.inc
+
+* cell under test, wired as the top cell but with the servo's sense input brought out
+xinput in in vb 0 sibtau_input
+xbias iref bias_en vb vbr vbi is_ref if_ref isv_ref vdd 0 sibtau_bias
+xcore in d vpg gi is_ref bias_en vdd 0 sibtau_core
+xbank gi vbi b0 b1 b2 bank_en vdd 0 sibtau_rpbank
+xservo sense vbr vpg isv_ref bias_en vdd 0 sibtau_servo
+xfollower d out if_ref vbr out_en vdd 0 sibtau_follower
+
+* break the loop at the servo's gate input, closed at DC and open above a few mHz
+lbreak d sense 1G
+cinject probe sense 1
+vprobe probe 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 10G
+let t = -v(d)/v(sense)
+wrdata loop.dat t
+.endc
+.end

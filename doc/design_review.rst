@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification and the plan. The
+table keeps each fault that they could show, with its failing case, how serious it is, what was
+changed and which run covers it now. A second set of cases, also found by reading the plan and the
+specification without simulation, follows in the second table. Figures are from the schematic at
+the typical corner unless the row says otherwise, and each names its bench.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The core's best gain is a = gm1/(gm1 + 2G), about -6 dB at the inductor's least loss, so
+       the pin-to-pin gain lands near -8 to -13 dB against the -6 dB floor.
+     - serious
+     - Gain is budgeted pin to pin and the floor stays a binding row. Each attempt is recorded
+       with the loss G, a, the follower's gain and the pin-to-pin gain. The first attempt is in
+       ``doc/attempts/gain_floor_1.rst``.
+     - ``ac.gain_min_db`` at every corner; the attempt records
+   * - 2
+     - Rp*Cg = L*gm_i puts the inductor's corner near 1.3 GHz, inside the band, so delay and gain
+       ripple grow.
+     - serious
+     - Rp*Cg = L*gm_i is a design equation. The inductor bench reports L, the series resistance
+       and the tank loss. The measured series resistance is far larger than the inductive
+       reactance at 1 GHz, which is the main cause of the missed delay flatness (see
+       ``doc/failures.rst``).
+     - ``inductor`` bench; ``ac.delay_dev_pct``, ``ac.gain_flat_db``
+   * - 3
+     - Code 7 exceeds 95 ps at the slow corners once R1*Cd is counted.
+     - serious
+     - Every delay is budgeted pin to pin from code 7 at the slow corners.
+     - ``codes.delay_max_ps`` and ``codes.delay_ratio`` at every corner
+   * - 4
+     - A self-biased gate behind a coupling capacitor drifts in sleep and takes microseconds to
+       recover at wake-up.
+     - serious
+     - ``in`` is held at vb by an always-on reference, asleep and awake. The drain servo keeps R1
+       free of DC. ``out`` has a keeper. The wake bench takes its settled amplitude from a second
+       chain held awake in the same run.
+     - ``wake.settle_ns``, ``startup.delay_ps``, ``servo.phase_margin_deg`` at every corner
+   * - 5
+     - Entering sleep with ``out`` clamped turned the follower hard on.
+     - serious
+     - The follower's sleep switch is in series with its drain and ``out`` is held by a keeper.
+       The pd bench enters sleep from an active cell.
+     - ``pd.idd_ua`` at 105 C at every corner
+   * - 6
+     - Shunting iref to vss in sleep keeps 20 uA flowing.
+     - serious
+     - A series switch at the pin opens iref's path. The bench's iref is a PMOS current source
+       on the measured vdd.
+     - ``pd.idd_ua``
+   * - 7
+     - A model with only gm1, G, Cp and L cannot agree with the cell within 10%.
+     - serious
+     - The model will also take the tank's series resistance, R1*Cd and the follower. The model
+       is not built yet and its row is listed in ``signoff/pending``.
+     - ``model.delay_err_pct`` (pending)
+   * - 8
+     - R1 and M1 alone give about 4.8 nV/rtHz against the 4 nV/rtHz stretch row.
+     - minor
+     - None. The row is a stretch row and is reported.
+     - ``noise.vn_in_nv`` at tt and slow_hot
+   * - 9
+     - P1dB is at risk at slow_cold from the follower's sink headroom.
+     - minor
+     - The vb window at slow_cold is part of the bias design.
+     - ``p1db.p1db_dbm`` at every corner
+   * - 10
+     - The load cell on the measured supply would double the power.
+     - minor
+     - The load cell has its own supply in every bench.
+     - ``tran.power_mw``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A servo that compares d with the vb node drives its offset current through R1 and the
+       termination into the microamp reference, so vb drifts out of its window.
+     - serious
+     - The servo compares d with vbr, an unloaded replica of the reference. vb itself is weak
+       near its target (more than 400 kohm within 20 mV), so it follows d and the current
+       through R1 stays well under 1 uA.
+     - ``servo`` bench; the bias bench prints vb and vbr
+   * - 2
+     - The running 100 MHz clock of the sequencer alone exceeds the 5 uA sleep current, and the
+       benches co-simulate the logic, which draws no supply current.
+     - serious
+     - The sequencer gates its own clock once asleep and reopens it from pd's fall without a
+       clock edge. The pd figure does not yet include the sequencer's transistor netlist, so the
+       case stays open in ``signoff/pending``.
+     - ``pd.idd_ua`` (pending for the logic's share)
+   * - 3
+     - A cell powered up asleep cannot pass signal for about 200 us, since the reference charges
+       the input capacitor with microamps, yet ready rises.
+     - serious
+     - The vb generator has a strong pull-up and pull-down of about 2 mA outside a dead band of
+       about 45 mV, so ``in`` reaches its level within about 0.5 us of power-up, asleep or not.
+       ready is not yet tied to the reference, and no wake run starts from a power-up asleep, so
+       the case stays open in ``signoff/pending``.
+     - bias block runs; ``startup`` bench (pending for the asleep power-up)
+   * - 4
+     - The wake and pd benches end sleep before the cell reaches its sleeping state.
+     - serious
+     - The wake bench starts from the operating point with pd high, so every coupling capacitor
+       is at its sleeping level. The pd bench measures both the entry from an active cell and
+       the settled sleeping state.
+     - ``wake.settle_ns``, ``pd.idd_ua``
+   * - 5
+     - The model knows the inductor at code 4 only, so its delay is wrong at other codes.
+     - serious
+     - The model bench is to measure L, loss and series resistance at every code and compare
+       codes 0, 4 and 7. The model is not built yet.
+     - ``model.delay_err_pct`` (pending)
+   * - 6
+     - Cells cannot be cascaded on chip, since the output sits 0.6 V below the next input and an
+       on-chip coupling capacitor of 300 pF is impractical. An ideal 1 nF bench capacitor hides
+       this.
+     - serious
+     - Not fixed. A PMOS follower with its output at vb, fed from d through a few pF, changes the
+       architecture and needs its own review. The case is listed in ``signoff/pending``.
+     - none yet
