@@ -27,7 +27,7 @@ check: all
 typical: all
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim signoff/sibtau.toml $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim signoff/sibtau.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 bench: all

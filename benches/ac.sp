@@ -18,6 +18,12 @@ xdut in in out iref bias_en bank_en b0 b1 b2 out_en vdd 0 sibtau
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* check that the servo's offset leaves vb on its replica
+op
+let vb_shift_mv = 1000*(v(xdut.vb)-v(xdut.vbr))
+print vb_shift_mv
+
 ac dec 100 0.1G 10G
 let h = v(out)/v(in)
 wrdata ac.dat h

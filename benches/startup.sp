@@ -30,7 +30,7 @@ xsequencer clk rst_n pd c0 c1 c2 bias_en bank_en b0 b1 b2 out_en ready vdd 0 sib
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 1.1u 0 20p
+tran 10p 1.1u 0 50p
 wrdata tone.dat v(in) v(out)
 .endc
 .end

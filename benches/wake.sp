@@ -44,7 +44,7 @@ xload_ref inl_ref terml_ref outl_ref irefl_ref vddl vddl 0 0 vddl vddl vddl 0 si
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 330n 0 50p
+tran 10p 600n 0 50p
 wrdata wake.dat v(pd) v(out)
 wrdata settled.dat v(out_ref)
 .endc

@@ -26,7 +26,8 @@ First review
      - Gain is budgeted pin to pin and the floor stays a binding row. Each attempt is recorded
        with the loss G, a, the follower's gain and the pin-to-pin gain. The first attempt is in
        ``doc/attempts/gain_floor_1.rst``.
-     - ``ac.gain_min_db`` at every corner; the attempt records
+     - ``ac.gain_min_db``: -14.1 dB at tt, -12.7 to -17.3 dB over the corners, with the follower
+       at -4.3 dB into 120 ohm (follower bench). Missed, attempt 1 recorded
    * - 2
      - Rp*Cg = L*gm_i puts the inductor's corner near 1.3 GHz, inside the band, so delay and gain
        ripple grow.
@@ -35,12 +36,15 @@ First review
        and the tank loss. The measured series resistance is far larger than the inductive
        reactance at 1 GHz, which is the main cause of the missed delay flatness (see
        ``doc/failures.rst``).
-     - ``inductor`` bench; ``ac.delay_dev_pct``, ``ac.gain_flat_db``
+     - ``inductor`` bench: L = 9.5 nH, 200 ohm in series, 9.6 mS of tank loss at 1 GHz at tt.
+       ``ac.delay_dev_pct`` 39% at tt (missed), ``ac.gain_flat_db`` 1.27 dB at tt, at most
+       1.47 dB over the corners
    * - 3
      - Code 7 exceeds 95 ps at the slow corners once R1*Cd is counted.
      - serious
      - Every delay is budgeted pin to pin from code 7 at the slow corners.
-     - ``codes.delay_max_ps`` and ``codes.delay_ratio`` at every corner
+     - ``codes.delay_max_ps``: 73.3 ps at tt, 92.7 ps at slow_cold, so the slow corners add 26%
+       to code 7. ``codes.delay_ratio`` 1.20 to 1.24 (missed)
    * - 4
      - A self-biased gate behind a coupling capacitor drifts in sleep and takes microseconds to
        recover at wake-up.
@@ -48,19 +52,23 @@ First review
      - ``in`` is held at vb by an always-on reference, asleep and awake. The drain servo keeps R1
        free of DC. ``out`` has a keeper. The wake bench takes its settled amplitude from a second
        chain held awake in the same run.
-     - ``wake.settle_ns``, ``startup.delay_ps``, ``servo.phase_margin_deg`` at every corner
+     - ``servo.phase_margin_deg`` 81 to 92 degrees at 4.7 to 10 MHz with the 1 nF bench
+       capacitors in place. ``wake.settle_ns`` 180 ns at tt, 453 ns at slow_cold (missed).
+       ``startup.delay_ps`` unreadable at 1.0 us because of a ripple on out (missed, see
+       ``doc/failures.rst``)
    * - 5
      - Entering sleep with ``out`` clamped turned the follower hard on.
      - serious
      - The follower's sleep switch is in series with its drain and ``out`` is held by a keeper.
        The pd bench enters sleep from an active cell.
-     - ``pd.idd_ua`` at 105 C at every corner
+     - ``pd.idd_ua`` at 105 C, entering sleep from an active cell and from the settled sleeping
+       state: 0.9 to 3.1 uA, at most at fast_hot
    * - 6
      - Shunting iref to vss in sleep keeps 20 uA flowing.
      - serious
      - A series switch at the pin opens iref's path. The bench's iref is a PMOS current source
        on the measured vdd.
-     - ``pd.idd_ua``
+     - ``pd.idd_ua`` as above, with iref drawn from a PMOS source on the measured vdd
    * - 7
      - A model with only gm1, G, Cp and L cannot agree with the cell within 10%.
      - serious

@@ -23,7 +23,8 @@ Follower input loads the core's output
 
 The first follower, 112 um at 6 mA for -3.7 dB into 120 ohm, put about 90 fF on d (follower bench,
 tt). With R1 near 200 ohm that alone is an 18 ps pole, whose delay falls by a third from 1 to
-4 GHz. The follower was narrowed with the core search, trading its gain for a smaller pole.
+4 GHz. The follower was narrowed to 64 um at 3.4 mA with the core search, which puts about 53 fF on d
+for -4.3 dB into 120 ohm (follower bench, tt).
 
 Wake-up waits for the servo
 ---------------------------
@@ -49,3 +50,63 @@ Wake bench stopped on the supply branch
 The first wake bench stopped at 126 ns with "timestep too small" on the reference chain's supply,
 at the instant when the cell under test turned its follower on (wake bench, tt). A maximum step of
 50 ps lets it run, as it did for the sequencer's own co-simulation bench.
+
+Load resistor fed vb in sleep
+-----------------------------
+
+The resistive share of the core's load, RL from vdd to d, kept conducting in sleep. Its current
+ran through R1 and the termination into vb, whose generator sank it, and the macro drew 170 to
+330 uA asleep at 105 C (pd bench, every corner). A PMOS switch in series with RL at its vdd end,
+opened with the bias, brought the figure to 3.1 uA at fast_hot.
+
+Code 7 past the delay peak
+--------------------------
+
+With Rp at code 7 near 1 kohm, the delay at code 7 fell 2 to 4 ps below code 6 at every corner
+(codes bench), because the delay peaks near 700 ohm of Rp at tt and then falls. The fixed branch
+was cut to about 600 ohm and the units raised to about 3 kohm, which keeps every step above 0.9 ps
+at every corner at the cost of range.
+
+Tone amplitude leaked the DC level
+----------------------------------
+
+The first P1dB figure read gains that alternated by 2 dB from one level to the next (p1db bench,
+tt). The correlation that measures a tone's amplitude ran over the samples inside its window,
+which missed part of a cycle at each end, so the output's 0.24 V DC level leaked into the result.
+The measurement now interpolates the window's ends and takes out its mean first, and a test with a
+large DC level and samples off the cycle grid covers it.
+
+Cold corner ran fifty times slower
+----------------------------------
+
+At slow_cold the sparse solver spent 52 s of a 73 s run in factoring, against 0.8 s at tt, with
+the same number of iterations (start-up bench, 30 ns). A pivot below the default tolerance made it
+reorder the matrix at every step. A pivot tolerance of 1e-18 with a relative tolerance of 1e-6
+brings the run to 9 s. The KLU solver was tried first and was as fast, but its operating point
+failed on a singular matrix at the follower's mirror, and the transient that followed read 275 ps
+of delay at slow_cold, so it is not used.
+
+Compression sweep was too slow
+------------------------------
+
+The first P1dB bench ran one transient for every input level, each with its own operating point,
+which took 2 minutes a level at slow_cold. It now steps the available power by 1 dB every 4 ns in
+one transient and measures the last six cycles of each level.
+
+Start-up tone is not clean at 1 us
+----------------------------------
+
+At 1.0 to 1.1 us after the supply ramp, out carries a 35 MHz ripple of 15 mV peak to peak and the
+tone's delay reads 0.8 to 4.9 ns (start-up bench, every corner). The cell's own vb drivers are idle
+by 0.6 us and the ripple is absent from in, vb and d, so the likely source is the load cell, whose
+vb generator fires its pulsed drive while it drags its 1 nF input capacitor back after the cell
+under test powers up. A narrow dead band with a relay drive chatters, since the drive current
+drops across the termination and the source before it reaches the capacitor, and a timed linear
+drive oscillated without compensation. The row stays open.
+
+Wake-up at the cold corner
+--------------------------
+
+At slow_cold the tone comes within 0.5 dB of its settled amplitude only after 453 ns (wake bench),
+against 180 ns at tt. The servo's unity-gain frequency is 6 MHz there against 8 MHz at tt, and it
+must slew the load's gate down from vdd after the sink has come up. The row stays open.

@@ -7,7 +7,7 @@
 * because both gates sit at vb.
 XM1 d in t vss sg13_lv_nmos w=135u l=0.13u ng=54 ad=19.57p as=20.30p pd=150.7u ps=156.2u
 * R1 sets gm1*R1 against the tank's series resistance and loss, where the delay is flattest.
-XR1 in d vss rppd w=2u l=1.6u b=0
+XR1 in d vss rppd w=2u l=1.47u b=0
 
 * load on d
 * RL carries about a third of M1's current with far less capacitance than a PMOS of the same

@@ -2,25 +2,26 @@
 
 .subckt sibtau_rpbank gi vbi b0 b1 b2 en vdd vss
 
-* fixed branch, about 1 kohm with its switch, which is Rp at code 7
+* fixed branch, about 600 ohm with its switch, which is Rp at code 7
+* The delay peaks near 700 ohm at tt, so code 7 stays below it to keep every step positive.
 * The switches sit at the vbi end so that their junctions stay off Mi's gate.
-XRF gi xf vss rppd w=1u l=3.45u b=0
+XRF gi xf vss rppd w=1u l=1.87u b=0
 XSF xf enb vbi vdd sg13_lv_pmos w=40u l=0.13u ng=20 ad=5.80p as=6.38p pd=45.8u ps=50.4u
 
-* binary branches of equal units, about 1.7 kohm each with its switch
-XR00 gi x00 vss rppd w=0.5u l=2.85u b=0
+* binary branches of equal units, about 3 kohm each with its switch
+XR00 gi x00 vss rppd w=0.5u l=5.17u b=0
 XS00 x00 g0 vbi vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XR10 gi x10 vss rppd w=0.5u l=2.85u b=0
+XR10 gi x10 vss rppd w=0.5u l=5.17u b=0
 XS10 x10 g1 vbi vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XR11 gi x11 vss rppd w=0.5u l=2.85u b=0
+XR11 gi x11 vss rppd w=0.5u l=5.17u b=0
 XS11 x11 g1 vbi vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XR20 gi x20 vss rppd w=0.5u l=2.85u b=0
+XR20 gi x20 vss rppd w=0.5u l=5.17u b=0
 XS20 x20 g2 vbi vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XR21 gi x21 vss rppd w=0.5u l=2.85u b=0
+XR21 gi x21 vss rppd w=0.5u l=5.17u b=0
 XS21 x21 g2 vbi vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XR22 gi x22 vss rppd w=0.5u l=2.85u b=0
+XR22 gi x22 vss rppd w=0.5u l=5.17u b=0
 XS22 x22 g2 vbi vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XR23 gi x23 vss rppd w=0.5u l=2.85u b=0
+XR23 gi x23 vss rppd w=0.5u l=5.17u b=0
 XS23 x23 g2 vbi vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
 
 * enable inverter
