@@ -103,6 +103,40 @@ test ac-all-pass-deviation {the all-pass delay deviation over the band is that o
     expr {abs([dict get $figures delay_dev_pct] - $expected) < 0.1}
 } -result 1
 
+# Delay with a bump at one edge of the band, built by integrating the delay into a phase
+proc bumped {freqs centre} {
+    global pi
+    set reals {}
+    set imags {}
+    set phase 0.0
+    set previous [lindex $freqs 0]
+    foreach f $freqs {
+        set delay [expr {80e-12 + 20e-12 * exp(-pow(($f - $centre) / 0.05e9, 2))}]
+        set phase [expr {$phase - 2 * $pi * $delay * ($f - $previous)}]
+        set previous $f
+        lappend reals [expr {0.5 * cos($phase)}]
+        lappend imags [expr {0.5 * sin($phase)}]
+    }
+    return [list $reals $imags]
+}
+
+set fine {}
+for {set i 0} {$i <= 4000} {incr i} {
+    lappend fine [expr {0.1e9 + $i * 2.5e6}]
+}
+
+test ac-bump-low {a 20 ps bump at 0.6 GHz reads 25% of deviation} -body {
+    lassign [bumped $fine 0.6e9] reals imags
+    set figures [::measure::ac_figures $fine $reals $imags]
+    format %.0f [dict get $figures delay_dev_pct]
+} -result 25
+
+test ac-bump-high {a 20 ps bump at 3.8 GHz reads the same} -body {
+    lassign [bumped $fine 3.8e9] reals imags
+    set figures [::measure::ac_figures $fine $reals $imags]
+    format %.0f [dict get $figures delay_dev_pct]
+} -result 25
+
 test ac-advance-fails {a negative delay is refused} -body {
     lassign [response $freqs pure_advance] reals imags
     ::measure::ac_figures $freqs $reals $imags
