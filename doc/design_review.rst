@@ -109,8 +109,10 @@ Second review
      - serious
      - The servo compares d with vbr, an unloaded replica of the reference. vb itself is weak
        near its target (more than 400 kohm within 20 mV), so it follows d and the current
-       through R1 stays well under 1 uA.
-     - ``servo`` bench; the bias bench prints vb and vbr
+       through R1 stays well under 1 uA. vb then sits off its replica by the servo's input
+       offset, which is larger than hoped and is listed in ``signoff/pending``.
+     - ``ac`` bench prints vb_shift_mv: -1.9 mV at tt and -9.8 mV at slow_hot, and -21.9 to
+       +15.8 mV over 30 mismatch samples at tt
    * - 2
      - The running 100 MHz clock of the sequencer alone exceeds the 5 uA sleep current, and the
        benches co-simulate the logic, which draws no supply current.
