@@ -25,10 +25,7 @@ check: all
 
 # Run the whole chain at one corner and print its figures
 typical: all
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim signoff/sibtau.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+	tclsh tools/typical.tcl $(CORNER) $(BENCHES)
 
 bench: all
 	signoff sim signoff/sibtau.toml $(BENCH) --corner $(CORNER)

@@ -371,4 +371,46 @@ test table-column-absent {asking for a column that is not there fails} -body {
     ::measure::column [::measure::read_table $path] v(out)
 } -returnCodes error -match glob -result {*no column*}
 
+# A pin at 0.9 V with a 30 mV tone that sags by depth from release + 20 ns and recovers over 50 ns
+proc sagging_pin {depth} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set sag 0.0
+        if {$t >= 120e-9 && $t < 170e-9} {
+            set sag [expr {$depth * (1 - ($t - 120e-9) / 50e-9)}]
+        }
+        lappend times $t
+        lappend values [expr {0.9 - $sag + 0.03 * sin(2 * $pi * 1e9 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test dip-known {a 40 mV sag under a tone reads within 1 mV of 40 mV} -body {
+    lassign [sagging_pin 0.040] times values
+    set dip [::measure::largest_dip $times $values 1e9 100e-9 190e-9]
+    expr {abs($dip - 0.040) < 0.001}
+} -result 1
+
+test dip-none {a pin that never sags reads zero} -body {
+    lassign [sagging_pin 0.0] times values
+    expr {abs([::measure::largest_dip $times $values 1e9 100e-9 190e-9]) < 1e-6}
+} -result 1
+
+test dip-rise {a pin that rises reads zero, not a negative dip} -body {
+    lassign [sagging_pin -0.040] times values
+    expr {abs([::measure::largest_dip $times $values 1e9 100e-9 190e-9]) < 1e-6}
+} -result 1
+
+test dip-short {a window shorter than a cycle fails} -body {
+    lassign [sagging_pin 0.040] times values
+    ::measure::largest_dip $times $values 1e9 100e-9 100.5e-9
+} -returnCodes error -match glob -result {*no whole cycle*}
+
+test dip-empty {an empty record fails} -body {
+    ::measure::largest_dip {} {} 1e9 100e-9 190e-9
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
 cleanupTests

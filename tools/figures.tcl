@@ -112,7 +112,8 @@ proc figures_wake {folder frequency to} {
                      [expr {[tcl::mathfunc::max {*}[::measure::column $woken v(pd)]] / 2.0}] fall 0]
     set time [::measure::settle_time $times [::measure::column $woken v(out)] \
                   [::measure::column $settled time] [::measure::column $settled v(out_ref)] $frequency $release $to]
-    ::measure::report [dict create settle_ns [expr {$time * 1e9}]]
+    set dip [::measure::largest_dip $times [::measure::column $woken v(in)] $frequency $release $to]
+    ::measure::report [dict create settle_ns [expr {$time * 1e9}] in_dip_mv [expr {$dip * 1e3}]]
 }
 
 proc figures_loop {folder} {

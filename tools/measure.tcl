@@ -406,6 +406,29 @@ proc ::measure::settle_time {times values settled_times settled_values frequency
     return [expr {$settled_from - $release}]
 }
 
+# Largest sag of a pin's level after a release
+#
+# The level is the mean over whole tone periods, so a tone riding on the pin cancels. The reference
+# is the mean over the cycles before release; returns the largest fall below it over the cycles from
+# release to to (0 where the level never falls).
+proc ::measure::largest_dip {times values frequency release to {before_cycles 10}} {
+    set period [expr {1.0 / $frequency}]
+    set reference [mean [window $times $values [expr {$release - $before_cycles * $period}] $release]]
+    set cycles [expr {int(floor(($to - $release) / $period + 1e-6))}]
+    if {$cycles < 1} {
+        error "measure: no whole cycle between release and $to"
+    }
+    set dip 0.0
+    for {set k 0} {$k < $cycles} {incr k} {
+        set from [expr {$release + $k * $period}]
+        set level [mean [window $times $values $from [expr {$from + $period}]]]
+        if {$reference - $level > $dip} {
+            set dip [expr {$reference - $level}]
+        }
+    }
+    return $dip
+}
+
 # Phase margin and unity-gain frequency of a loop gain
 #
 # The loop gain must carry the loop's own sign (T = -v_return/v_inject for negative feedback), so that
