@@ -35,3 +35,13 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+# Draw the delay core, then add the rppd implant block that Magic leaves out of its GDS
+.PHONY: layout
+layout: build/gds/sibtau_core.gds
+
+build/gds/sibtau_core.gds: layout/sibtau_core.tcl layout/extblock.py
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sibtau_core.tcl < /dev/null > build/gds/sibtau_core.log 2>&1 || (tail -20 build/gds/sibtau_core.log; exit 1)
+	test -s $@ && grep "^sibtau_core:" build/gds/sibtau_core.log
+	klayout -b -r layout/extblock.py -rd gds=$@
