@@ -43,5 +43,6 @@ layout: build/gds/sibtau_core.gds
 build/gds/sibtau_core.gds: layout/sibtau_core.tcl layout/extblock.py
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sibtau_core.tcl < /dev/null > build/gds/sibtau_core.log 2>&1 || (tail -20 build/gds/sibtau_core.log; exit 1)
-	test -s $@ && grep "^sibtau_core:" build/gds/sibtau_core.log
+	grep "^sibtau_core:" build/gds/sibtau_core.log
+	test -s $@
 	klayout -b -r layout/extblock.py -rd gds=$@

@@ -16,7 +16,7 @@ array set resistor {
     ru  {0.5 5.56}
 }
 set cx_side 14
-set max_fingers 40
+set max_fingers 60
 
 # Bank order along the row, dummies at both ends
 set bank_order {dummy 20 10 21 00 f 22 11 23 dummy}
@@ -34,22 +34,28 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Snap the centre first, since a cut area that rounds below 0.2 um gets no cut in the GDS
 proc cut {layer x y {hx 0.1} {hy 0.1}} {
+    set x [g $x]
+    set y [g $y]
     rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
 # Drop a via stack from metal $from up to metal $to at one point
-proc stack {x y from to} {
+proc stack {x y from to {hx 0.2} {hy 0.2}} {
     for {set level $from} {$level < $to} {incr level} {
         cut via$level $x $y
-        rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect metal[expr {$level + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal$level [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+        rect metal[expr {$level + 1}] [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
 }
 
+# Find a label's position, failing when it is missing
 proc at {name} {
+    box -777 -777 -777 -777
     findlabel $name
     lassign [box values] x y
+    if {$x == -777 && $y == -777} {error "no label $name"}
     return [list $x $y]
 }
 
@@ -89,9 +95,28 @@ proc extent {cell} {
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
+# Draw gate contacts at both ends, so that the guard ring's implant clears the gate ends (pSD.i, pSD.j)
 proc mos {device w l nf args} {
     set finger [expr {round(100.0 * $w / $nf) / 100.0}]
-    return [magic::gencell_makecell sg13g2::$device w $finger l $l nf $nf botc 0 guard 1 {*}$args]
+    set options [dict merge {botc 1 topc 1 conn_gates 1 guard 1} $args]
+    return [magic::gencell_makecell sg13g2::$device w $finger l $l nf $nf {*}$options]
+}
+
+proc bounds {instance} {
+    select cell $instance
+    set values [box values]
+    select clear
+    return $values
+}
+
+# Tie a device's guard ring to one of its strap bands on the ring's left side
+proc tie {instance band} {
+    lassign [bounds $instance] x0 y0
+    lassign [at $instance/B] bx by
+    set x [expr {$x0 + $by - $y0}]
+    set y [mid $band]
+    stack $x $y 1 3 0.15 0.25
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [lindex $band 0] [expr {$y + 0.25}]
 }
 
 # Strap a multi-finger device: gates on metal2, drains and sources on metal3 above and below centre
@@ -99,12 +124,13 @@ proc straps {instance nf w top} {
     set finger [expr {round(100.0 * $w / $nf) / 100.0}]
     lassign [at $instance/D0] x0 ysd
     lassign [at $instance/S1] x1
-    lassign [at $instance/G0] gx0 ygate
+    lassign [at $instance/G] gx ygate
     set pitch [expr {$x1 - $x0}]
+    set gx0 [expr {$x0 + $pitch / 2.0}]
     set xlast [expr {$x0 + $nf * $pitch}]
     set half [expr {$finger / 2.0 - 0.135}]
-    set upper [list [expr {$ysd + 0.1}] [expr {$ysd + $half - 0.05}]]
-    set lower [list [expr {$ysd - $half + 0.05}] [expr {$ysd - 0.1}]]
+    set upper [list [expr {$ysd + 0.11}] [expr {$ysd + $half - 0.05}]]
+    set lower [list [expr {$ysd - $half + 0.05}] [expr {$ysd - 0.11}]]
     rect metal2 [expr {$gx0 - 0.1}] [expr {$ygate - 0.145}] [expr {$xlast - $pitch / 2 + 0.1}] [expr {$ygate + 0.145}]
     foreach group {D S} band [expr {$top eq "D" ? [list $upper $lower] : [list $lower $upper]}] first {0 1} {
         lassign $band ylo yhi
@@ -116,19 +142,22 @@ proc straps {instance nf w top} {
         dict set result $group [list [expr {$x0 - 0.1}] $ylo [expr {$xlast + 0.1}] $yhi]
     }
     dict set result G [list [expr {$gx0 - 0.1}] [expr {$ygate - 0.145}] [expr {$xlast - $pitch / 2 + 0.1}] [expr {$ygate + 0.145}]]
-    dict set result B [at $instance/B]
     return $result
 }
 
 # Vertical metal4 bar joining two metal3 bands at a list of x positions
 proc join4 {xs band1 band2} {
+    set placed {}
     foreach x $xs {
+        set x [g $x]
         set y1 [expr {([lindex $band1 1] + [lindex $band1 3]) / 2.0}]
         set y2 [expr {([lindex $band2 1] + [lindex $band2 3]) / 2.0}]
         cut via3 $x $y1
         cut via3 $x $y2
         rect metal4 [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.25}]
+        lappend placed $x
     }
+    return $placed
 }
 
 proc spread {x1 x2 count} {
@@ -160,7 +189,11 @@ cellname rename sibtau_core sibtau_core
 # Generate the devices
 foreach key {m1 mp mi ms sf} {
     lassign $size($key) w l nf
+
+    # Split a long device into equal parts, which only the sink's row can take
     set parts [expr {int(ceil(double($nf) / $max_fingers))}]
+    for {set count 0} {$nf % $parts != 0 && $count < $nf} {incr count} {incr parts}
+    if {$parts > 1 && $key ne "ms"} {error "$key has $nf fingers, more than $max_fingers"}
     set part_fingers($key) [expr {$nf / $parts}]
     set part_width($key) [expr {double($w) / $parts}]
     set parts_of($key) $parts
@@ -168,7 +201,8 @@ foreach key {m1 mp mi ms sf} {
     set cell($key) [mos $device $part_width($key) $l $part_fingers($key)]
 }
 lassign $size(pd) w l nf
-set cell(pd) [mos sg13_lv_nmos $w $l $nf]
+# Move the pull-down's gate contacts out so that their vias clear the narrow drain and source
+set cell(pd) [mos sg13_lv_nmos $w $l $nf gate_to_polycont 0.35]
 lassign $size(sw) w l nf
 set cell(sw) [mos sg13_lv_pmos $w $l $nf]
 foreach key {r1 rf ru} {
@@ -195,9 +229,7 @@ foreach group {D S G} {
     rect [expr {$group eq "G" ? "metal2" : "metal3"}] [lindex $band 0] [lindex $band 1] [lindex [dict get $ms($last) $group] 2] [lindex $band 3]
 }
 for {set k 0} {$k <= $last} {incr k} {
-    lassign [dict get $ms($k) B] bx by
-    stack $bx $by 1 3
-    rect metal3 [expr {$bx - 0.15}] $by [expr {$bx + 0.15}] [mid [dict get $ms($k) S]]
+    tie ms$k [dict get $ms($k) S]
 }
 set ms_d [dict get $ms(0) D]
 lset ms_d 2 [lindex [dict get $ms($last) D] 2]
@@ -239,19 +271,15 @@ foreach {x1 y1 x2 y2} [list $iso_x0 $iso_y0 $iso_x1 $inner_y0  $iso_x0 $inner_y1
 }
 set m1 [straps xm1 $part_fingers(m1) $part_width(m1) D]
 set mi [straps xmi $part_fingers(mi) $part_width(mi) D]
-foreach device {m1 mi} {
-    lassign [dict get [set $device] B] bx by
-    stack $bx $by 1 3
-    rect metal3 [expr {$bx - 0.15}] $by [expr {$bx + 0.15}] [mid [dict get [set $device] S]]
-}
+tie xm1 [dict get $m1 S]
+tie xmi [dict get $mi S]
 
 # Tank node t between the sink's drains and the isolated sources
 set t_bars {}
 foreach device {m1 mi} {
     lassign [overlap $ms_d [dict get [set $device] S]] x1 x2
-    set xs [spread [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {int(($x2 - $x1) / 2.5)}]]
-    join4 $xs $ms_d [dict get [set $device] S]
-    foreach x $xs {lappend t_bars $x}
+    set xs [spread [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {max(1, int(($x2 - $x1) / 2.5))}]]
+    lappend t_bars {*}[join4 $xs $ms_d [dict get [set $device] S]]
 }
 set t_mid [expr {([mid $ms_d] + [mid [dict get $mi S]]) / 2.0}]
 
@@ -262,10 +290,10 @@ rect metal3 $vdd_x0 [expr {$vdd_y - 0.5}] $iso_x1 [expr {$vdd_y + 0.5}]
 for {set x [expr {$iso_x0 + 1.0}]} {$x < $iso_x1 - 1.0} {set x [expr {$x + 1.5}]} {
     cut via1 $x $vdd_y
     cut via2 $x $vdd_y
-    rect metal2 [expr {$x - 0.15}] [expr {$vdd_y - 0.15}] [expr {$x + 0.15}] [expr {$vdd_y + 0.15}]
+    rect metal2 [expr {$x - 0.2}] [expr {$vdd_y - 0.2}] [expr {$x + 0.2}] [expr {$vdd_y + 0.2}]
 }
 set mi_d [dict get $mi D]
-join4 [spread [expr {[lindex $mi_d 0] + 0.5}] [expr {[lindex $mi_d 2] - 0.5}] [expr {int(([lindex $mi_d 2] - [lindex $mi_d 0]) / 2.5)}]] \
+join4 [spread [expr {[lindex $mi_d 0] + 0.5}] [expr {[lindex $mi_d 2] - 0.5}] [expr {max(1, int(([lindex $mi_d 2] - [lindex $mi_d 0]) / 2.5))}]] \
     $mi_d [list 0 [expr {$vdd_y - 0.5}] 0 [expr {$vdd_y + 0.5}]]
 
 puts "sibtau_core: placing the load and R1"
@@ -275,16 +303,19 @@ set bounds [place xmp $cell(mp) [expr {$inner_x0 - 1.0}] [expr {$iso_y1 + 2.5}]]
 set mp_left [lindex $bounds 0]
 set mp_top [lindex $bounds 3]
 set mp [straps xmp $part_fingers(mp) $part_width(mp) S]
-lassign [dict get $mp B] bx by
-stack $bx $by 1 3
-rect metal3 [expr {$bx - 0.15}] $by [expr {$bx + 0.15}] $vdd_y
+tie xmp [dict get $mp S]
 lassign [overlap [dict get $mp D] [dict get $m1 D]] x1 x2
-set count [expr {int(($x2 - $x1) / 3.0)}]
+set count [expr {max(1, int(($x2 - $x1) / 3.0))}]
 set d_xs [spread [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $count]
 join4 $d_xs [dict get $mp D] [dict get $m1 D]
+
+# Drop the load's sources to the supply bus beside the drain bars
 set vdd_xs {}
-foreach x $d_xs {lappend vdd_xs [expr {$x + 1.2}]}
-join4 [lrange $vdd_xs 0 end-1] [dict get $mp S] [list 0 [expr {$vdd_y - 0.5}] 0 [expr {$vdd_y + 0.5}]]
+foreach x $d_xs {
+    if {$x + 1.2 < [lindex [dict get $mp S] 2] - 0.5} {lappend vdd_xs [expr {$x + 1.2}]}
+}
+if {[llength $vdd_xs] == 0} {set vdd_xs [list [expr {[lindex $d_xs 0] - 1.2}]]}
+join4 $vdd_xs [dict get $mp S] [list 0 [expr {$vdd_y - 0.5}] 0 [expr {$vdd_y + 0.5}]]
 set band [dict get $mp G]
 pin vpl metal2 {*}$band
 
@@ -300,7 +331,7 @@ pin d metal3 $rx [expr {$d_y - 0.25}] [expr {$rx + 0.5}] [expr {$d_y + 0.25}]
 set in_x [expr {[lindex $bounds 0] - 1.0}]
 lassign [dict get $m1 G] gx1 gy1 gx2 gy2
 set gate_y [expr {($gy1 + $gy2) / 2.0}]
-stack [expr {$gx1 + 0.15}] $gate_y 2 3
+stack [expr {$gx1 + 0.15}] $gate_y 2 3 0.2 0.145
 rect metal3 $in_x [expr {$gate_y - 0.15}] [expr {$gx1 + 0.3}] [expr {$gate_y + 0.15}]
 stack $qx $qy 2 3
 rect metal3 $in_x [expr {$qy - 0.15}] $qx [expr {$qy + 0.15}]
@@ -312,22 +343,43 @@ pin in metal3 [expr {$in_x - 0.15}] [expr {$qy - 0.15}] [expr {$in_x + 0.5}] [ex
 # Sink gate and sleep pull-down to the right of the sink
 lassign [dict get [set ms($last)] G] gx1 gy1 gx2 gy2
 set right [expr {max($iso_x1, [lindex $ms_s 2] + 1.0)}]
-stack [expr {$gx2 - 0.15}] [expr {($gy1 + $gy2) / 2.0}] 2 3
+stack [expr {$gx2 - 0.15}] [expr {($gy1 + $gy2) / 2.0}] 2 3 0.2 0.145
 pin is_g metal3 [expr {$gx2 - 0.3}] [expr {($gy1 + $gy2) / 2.0 - 0.15}] [expr {$right + 1.0}] [expr {($gy1 + $gy2) / 2.0 + 0.15}]
-set bounds [place_at xpd $cell(pd) B [expr {$right + 2.0}] [mid $ms_s]]
+
+# Set the pull-down's ring clear above the vss line, its drain 1.2 um right of the gi trunk
+set gi_x [expr {$right + 2.0}]
+set vss_y [mid $ms_s]
+lassign [extent $cell(pd)] width height
+set bounds [place_at xpd $cell(pd) D [expr {$gi_x + 1.2}] [expr {$vss_y + 0.6 + $height / 2.0}]]
+lassign [bounds xpd] px0 py0 px1 py1
 lassign [at xpd/D] pdx pdy
 lassign [at xpd/S] psx psy
 lassign [at xpd/G] pgx pgy
 lassign [at xpd/B] pbx pby
-rect metal1 [expr {$psx - 0.1}] $pby [expr {$psx + 0.1}] $psy
-stack $pbx $pby 1 3
-rect metal3 [lindex $ms_s 2] [expr {$pby - 0.25}] $pbx [expr {$pby + 0.25}]
+set ring_x [expr {$px1 - ($pby - $py0)}]
+
+# Tie the source to the ring and the ring down to vss
+rect metal1 $psx [expr {$psy - 0.105}] [expr {$ring_x + 0.08}] [expr {$psy + 0.105}]
+rect metal2 [expr {$psx - 0.1}] [expr {$psy - 0.145}] [expr {$psx + 0.45}] [expr {$psy + 0.145}]
+rect metal1 [expr {$pbx - 0.15}] $vss_y [expr {$pbx + 0.15}] $pby
+stack $pbx $vss_y 1 3
+rect metal3 [lindex $ms_s 2] [expr {$vss_y - 0.25}] $pbx [expr {$vss_y + 0.25}]
 pin vss metal3 [lindex $ms_s 0] [lindex $ms_s 1] [expr {[lindex $ms_s 0] + 1.0}] [lindex $ms_s 3]
-stack $pdx $pdy 2 4
-rect metal2 [expr {$pgx - 0.1}] $pgy [expr {$pgx + 0.1}] [expr {$pgy + 1.0}]
-stack $pgx [expr {$pgy + 1.0}] 2 3
-pin sleep metal3 [expr {$pgx - 0.15}] [expr {$pgy + 0.85}] [expr {$pgx + 3.0}] [expr {$pgy + 1.15}]
-set gi_x $pdx
+
+# Lead the drain out to the gi trunk on metal2
+rect metal1 [expr {$pdx - 0.25}] [expr {$pdy - 0.15}] [expr {$pdx + 0.15}] [expr {$pdy + 0.15}]
+rect metal2 $gi_x [expr {$pdy - 0.145}] [expr {$pdx + 0.1}] [expr {$pdy + 0.145}]
+stack $gi_x $pdy 2 4
+
+# Widen the bottom gate contact's metal2 to the minimum area
+set bottom_gate [expr {2 * $pdy - $pgy}]
+rect metal2 [expr {$pgx - 0.255}] [expr {$bottom_gate - 0.1}] [expr {$pgx + 0.5}] [expr {$bottom_gate + 0.1}]
+
+# Take the gate up past the ring to the sleep pin
+set sleep_y [expr {$py1 + 0.4}]
+rect metal2 [expr {$pgx - 0.1}] $pgy [expr {$pgx + 0.1}] $sleep_y
+stack $pgx $sleep_y 2 3
+pin sleep metal3 [expr {$pgx - 0.15}] [expr {$sleep_y - 0.15}] [expr {$pgx + 3.0}] [expr {$sleep_y + 0.15}]
 
 puts "sibtau_core: placing the Rp bank"
 
@@ -361,6 +413,9 @@ rect metal3 [expr {$mp_left - 0.5}] [expr {$gi_y - 0.2}] [expr {$gi_x + 0.25}] [
 # Switch row above, each drain over its resistor
 set xf_y [expr {$top_y + 0.8}]
 set sw_y [expr {$xf_y + 1.0}]
+
+# Step the drains up to metal3 below the switches, since metal2 would cross their bottom gate contacts
+set jump_y [expr {$xf_y + 0.6}]
 set bus_y(g2) [expr {$sw_y + $sw_height + 0.8}]
 set bus_y(g1) [expr {$bus_y(g2) + 0.8}]
 set bus_y(g0) [expr {$bus_y(g1) + 0.8}]
@@ -375,11 +430,18 @@ foreach item $bank_order {
     lassign [at xs$item/G] gx gy
     lassign [at xs$item/B] rail_x rail_y
     if {![info exists rail_x0]} {set rail_x0 $rail_x}
-    rect metal2 [expr {$dx - 0.1}] $top($item) [expr {$dx + 0.1}] $dy
+    rect metal2 [expr {$dx - 0.1}] $top($item) [expr {$dx + 0.1}] [expr {$jump_y + 0.145}]
+    cut via2 $dx $jump_y
+    rect metal3 [expr {$dx - 0.1}] [expr {$jump_y - 0.145}] [expr {$dx + 0.1}] [expr {$dy + 0.145}]
+    cut via2 $dx $dy
     set bus $bank_gate($item)
-    rect metal2 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] $bus_y($bus)
+    rect metal2 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$bus_y($bus) + 0.15}]
     cut via2 $gx $bus_y($bus)
-    stack $sx $sy 2 4
+    stack $sx $sy 2 4 0.15 0.25
+
+    # Widen the bottom gate contact's metal2 to the minimum area
+    set bottom_gate [expr {2 * $dy - $gy}]
+    rect metal2 [expr {$gx - 0.255}] [expr {$bottom_gate - 0.1}] [expr {$gx + 0.5}] [expr {$bottom_gate + 0.1}]
     cut via3 $sx $bus_y(vbi)
     rect metal4 [expr {$sx - 0.25}] $sy [expr {$sx + 0.25}] [expr {$bus_y(vbi) + 0.25}]
 }
@@ -392,12 +454,12 @@ set sf [straps xsf $part_fingers(sf) $part_width(sf) S]
 rect nwell $well_x0 $sw_y $well_x1 [expr {$sw_y + $sw_height}]
 set rail_x1 [expr {[lindex $bounds 0] + 0.45}]
 rect metal1 $rail_x0 [expr {$rail_y - 0.08}] $rail_x1 [expr {$rail_y + 0.08}]
-rect metal2 [expr {$colx(f) - 0.1}] $top(f) [expr {$colx(f) + 0.1}] $xf_y
+rect metal2 [expr {$colx(f) - 0.1}] $top(f) [expr {$colx(f) + 0.1}] [expr {$xf_y + 0.15}]
 cut via2 $colx(f) $xf_y
 set sf_d [dict get $sf D]
 set sf_s [dict get $sf S]
 rect metal3 [expr {$colx(f) - 0.15}] [expr {$xf_y - 0.2}] [lindex $sf_d 2] [expr {$xf_y + 0.2}]
-set xs [spread [lindex $sf_d 0] [lindex $sf_d 2] [expr {int(([lindex $sf_d 2] - [lindex $sf_d 0]) / 2.5)}]]
+set xs [spread [lindex $sf_d 0] [lindex $sf_d 2] [expr {max(1, int(([lindex $sf_d 2] - [lindex $sf_d 0]) / 2.5))}]]
 join4 $xs $sf_d [list 0 [expr {$xf_y - 0.2}] 0 [expr {$xf_y + 0.2}]]
 join4 $xs $sf_s [list 0 [expr {$bus_y(vbi) - 0.3}] 0 [expr {$bus_y(vbi) + 0.3}]]
 pin gf metal2 {*}[dict get $sf G]
@@ -421,8 +483,8 @@ cut via3 $gi_x $gi_y
 rect metal4 [expr {$gi_x - 0.25}] $pdy [expr {$gi_x + 0.25}] [expr {$gi_y + 0.25}]
 lassign [dict get $mi G] gx1 gy1 gx2 gy2
 set y [expr {($gy1 + $gy2) / 2.0}]
-stack [expr {$gx2 - 0.15}] $y 2 3
-rect metal3 [expr {$gx2 - 0.3}] [expr {$y - 0.15}] $gi_x [expr {$y + 0.15}]
+stack [expr {$gx2 - 0.15}] $y 2 3 0.2 0.145
+rect metal3 [expr {$gx2 - 0.3}] [expr {$y - 0.15}] [expr {$gi_x + 0.15}] [expr {$y + 0.15}]
 cut via3 $gi_x $y
 
 # Gyrator capacitor over Mi, bottom plate on t
@@ -445,5 +507,17 @@ select top cell
 puts "sibtau_core: [box values]"
 file mkdir [file dirname $out]
 gds write $out
+
+# Stop on any shape that Magic could not write, such as a via area too small for its cut
+set problems [feedback count]
+for {set k 1} {$k <= $problems} {incr k} {
+    feedback find $k
+    puts "sibtau_core: problem at [box values]: [feedback why]"
+}
+if {$problems > 0} {
+    file delete $out
+    puts "sibtau_core: $problems problems in the GDS output"
+    quit -noprompt
+}
 puts "sibtau_core: wrote $out"
 quit -noprompt
