@@ -151,3 +151,75 @@ Second review
      - Not fixed. A PMOS follower with its output at vb, fed from d through a few pF, changes the
        architecture and needs its own review. The case is listed in ``signoff/pending``.
      - none yet
+
+Review of the first schematic and of the revised plan
+-----------------------------------------------------
+
+Findings 11 to 24 came from reading the first schematic, rerunning its benches and reviewing the
+revised plan. Figures name the bench that gave them. Rows marked not in CI come from block benches
+of the reworked blocks, which are not yet part of the chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The core was not working as an all-pass: gm_i 11.0 mS against gm1 16.5 mS, 2*g1*L over 300 ps against 67.5 ps.
+     - serious
+     - The all-pass core has M1 and Mi in a p-well tied to t and gm_i at 2.2 to 3 times gm1. Its inductor still reads 2*g1*L = 122 ps against 59.8 ps, because the flat points need a near-cancellation (``doc/failures.rst``).
+     - inductor bench against the core bench at tt (open)
+   * - 12
+     - Cbad of the kit is about 0.47 fF/um, so the core's gain is far below the floor.
+     - serious
+     - Checked by an AC run (0.48 fF/um at Vgs 0.7 to 0.9 V). Attempt 2 is recorded in ``doc/attempts/delay_and_gain_2.rst``; the p-well tied to t gained 1.2 dB in a core run. Attempt 3 is not recorded yet.
+     - ``ac.gain_min_db`` (open)
+   * - 13
+     - vbi was filtered by 2 kohm and 8 pF, so the delay rose to 135 ps at 0.2 GHz.
+     - serious
+     - The all-pass core's bench holds vbi behind 20 pF, and its delay is flat below the band (no rise at 0.2 GHz in the core study). The chain keeps the old filter until the all-pass core joins it.
+     - core bench (schematic); chain not rerun
+   * - 14, 19, 22
+     - Wake-up waited for the servo to slew the load; Mi was off while the sink came up; the servo could not settle on 20 pF.
+     - serious
+     - The reworked bias presets the load, the fixed branch joins Mi's gate with bias_en, and the servo has about 0.88 mS on 27 pF at slow_cold, but it settled in 235 to 390 ns against 80 ns. Not in the chain yet.
+     - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain (open)
+   * - 15, 20
+     - gm1*R1 drifted by 15 to 25% over the corners.
+     - serious
+     - The reworked bias regulates gm on replica slices of M1 against an rppd step: within 0.8% at slow_cold and fast_hot, 3.4% low at slow_hot (bias bench). Not in the chain yet.
+     - bias bench (not in CI)
+   * - 16
+     - A 35 MHz ripple on out at start-up.
+     - minor
+     - Traced to the vb generator, which oscillates after a supply ramp (563 mV peak to peak); a linear follower is quiet after a ramp at every corner but is not in the chain yet.
+     - ``startup.delay_ps`` (open)
+   * - 17
+     - The sequencer's clock gate is a latch and an AND.
+     - minor
+     - To be mapped to the kit's clock-gating cell in the stock OpenROAD flow.
+     - ``flow.setup_slack_ns``, ``flow.hold_slack_ns`` (not built)
+   * - 18
+     - vbi cannot reach the level the first cut needed at slow_cold.
+     - serious
+     - Mi at M1's density puts vbi near vb: 0.921 V at slow_cold, 219 mV below vdd, with the reworked servo.
+     - servo bench with the reworked blocks (not in CI)
+   * - 21
+     - The bank's off switches load Mi's gate and push code 7 up at the slow corners.
+     - serious
+     - The switches' capacitance is in every core run; code 7 over code 0 reads 1.33 to 1.36 over the corners on the best point, below the 1.4 limit.
+     - core bench at every corner (open)
+   * - 23
+     - The first servo had the wrong sign for vbi.
+     - minor
+     - The reworked servo puts d on the output side of its pair, so a rise of d lowers vbi.
+     - servo bench
+   * - 24
+     - Power had no margin at the top.
+     - minor
+     - The all-pass core draws about 6 to 11 mA over the corners; the reworked bias and servo draw 0.9 to 1.2 mA together, over their 0.5 mA budget.
+     - ``tran.power_mw`` (chain unchanged)

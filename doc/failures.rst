@@ -110,3 +110,50 @@ Wake-up at the cold corner
 At slow_cold the tone comes within 0.5 dB of its settled amplitude only after 453 ns (wake bench),
 against 180 ns at tt. The servo's unity-gain frequency is 6 MHz there against 8 MHz at tt, and it
 must slew the load's gate down from vdd after the sink has come up. The row stays open.
+
+All-pass core flat only on a near-cancellation
+----------------------------------------------
+
+The core was moved onto the all-pass operating point: M1 and Mi in one isolated p-well tied to t, the
+load preset from the bias, the servo on Mi's gate bias, Mi at M1's current density and gm_i about
+2.2 to 3 times gm1. Searches over M1, Mi, R1, Rp, Cx, Cp and the load (core bench with ideal bias
+sources, about 700 runs at tt, then the best points at every corner with gm1*R1 held at its tt
+value) found flat points only where the core's low-frequency numerator nearly cancels. With the
+gate-resistor inductor's series resistance Rs = 1/gm_i, the numerator at DC is
+gm1*R1 - 1 - gm1/gm_i, and an exact second-order all-pass needs Rs = 0. The best point gave 57.7 ps,
+16.4% deviation, 0.9 dB ripple and -20.4 dB of core gain at tt, but 79.2 ps and 28.3% at slow_cold,
+39.4 ps at fast_hot and 29.5% with 2.8 dB of ripple at slow_hot. A change of gm1*R1 by 2% moved its
+delay at tt from 61 to 99 ps. The inductor bench read L = 0.84 nH, 17.5 ohm in series and 43.8 mS
+of loss, so 2*g1*L = 122 ps against 59.8 ps measured, and the core is not on the all-pass by that
+test. Points away from the cancellation are robust but give only 32 to 36 ps with 31 to 36% of
+deviation. The delay rows stay open with these figures.
+
+All-pass core with the reworked bias broke the chain
+----------------------------------------------------
+
+The reworked bias block (gm regulated on replica slices of M1 against an rppd step, sink current a
+fixed multiple of the load's, a linear vb follower) held gm1*R1 within 0.8% at slow_cold and fast_hot
+but 3.4% low at slow_hot (bias bench). Joined with the all-pass core, the servo on vbi and the
+bank drivers, the whole chain at tt read a 1 GHz tone delay of 548 ps with vb 168 mV off its replica
+(tran and ac benches). There was no time left to find the cause, so the first-cut core, bias and
+servo stay in the chain, and the all-pass core is signed off on its own as a drawn cell.
+
+vb generator oscillates after a supply ramp
+-------------------------------------------
+
+From a supply ramp the comparator-driven pulsed vb drivers lift the pin's node faster than the slow
+comparator can react, and vb swings between 0.58 and 1.16 V (bias block from a ramp, tt). From a
+DC start it is quiet, which is why the bias bench never showed it. It is the likely cause of the
+35 MHz ripple on out at start-up. A linear follower with a one-sided pull-up was built and is
+quiet after a ramp at every corner (under 27 mV of slow rise after 1 us), but it belongs to the
+reworked bias that is not in the chain yet.
+
+Drawn core: generator traps
+---------------------------
+
+The first drawn core failed 11 DRC rules. Implant edges at the gate ends (pSD.i and pSD.j) went
+away with gate contacts at both ends, and the guard rings are now tied on their sides, because the
+bottom substrate ties touched the gate rows. A joined gate is labelled G rather than G0, so the
+wiring read a stale position until a missing label stopped the script. A via area whose centre fell
+off the 5 nm grid came out 0.195 um wide and Magic wrote no cut for it, which broke LVS, so every
+cut is snapped first and the script stops on any problem that Magic reports while writing the GDS.

@@ -22,8 +22,8 @@ set max_fingers 60
 set bank_order {dummy 20 10 21 00 f 22 11 23 dummy}
 array set bank_gate {00 g0 10 g1 11 g1 20 g2 21 g2 22 g2 23 g2 f gf}
 
-set out build/gds/sibtau_core.gds
-puts "sibtau_core: building $out"
+set out build/gds/sibtau_apcore.gds
+puts "sibtau_apcore: building $out"
 
 # Snap to the 5 nm grid
 proc g {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
@@ -91,7 +91,7 @@ proc extent {cell} {
     load $cell
     select top cell
     lassign [box values] x0 y0 x1 y1
-    load sibtau_core
+    load sibtau_apcore
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
@@ -183,8 +183,8 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Start the top cell
 snap internal
-load sibtau_core -silent
-cellname rename sibtau_core sibtau_core
+load sibtau_apcore -silent
+cellname rename sibtau_apcore sibtau_apcore
 
 # Generate the devices
 foreach key {m1 mp mi ms sf} {
@@ -210,9 +210,9 @@ foreach key {r1 rf ru} {
     set cell($key) [magic::gencell_makecell sg13g2::rppd w $w l $l b 0 bar 0 guard 1]
 }
 set cell(cx) [magic::gencell_makecell sg13g2::cap_cmim w $cx_side l $cx_side]
-load sibtau_core
+load sibtau_apcore
 
-puts "sibtau_core: placing the tank"
+puts "sibtau_apcore: placing the tank"
 
 # Tank sink in two halves, sources at the bottom
 set bounds [place ms0 $cell(ms) 0 0]
@@ -296,7 +296,7 @@ set mi_d [dict get $mi D]
 join4 [spread [expr {[lindex $mi_d 0] + 0.5}] [expr {[lindex $mi_d 2] - 0.5}] [expr {max(1, int(([lindex $mi_d 2] - [lindex $mi_d 0]) / 2.5))}]] \
     $mi_d [list 0 [expr {$vdd_y - 0.5}] 0 [expr {$vdd_y + 0.5}]]
 
-puts "sibtau_core: placing the load and R1"
+puts "sibtau_apcore: placing the load and R1"
 
 # PMOS load above M1, drains at the bottom
 set bounds [place xmp $cell(mp) [expr {$inner_x0 - 1.0}] [expr {$iso_y1 + 2.5}]]
@@ -381,7 +381,7 @@ rect metal2 [expr {$pgx - 0.1}] $pgy [expr {$pgx + 0.1}] $sleep_y
 stack $pgx $sleep_y 2 3
 pin sleep metal3 [expr {$pgx - 0.15}] [expr {$sleep_y - 0.15}] [expr {$pgx + 3.0}] [expr {$sleep_y + 0.15}]
 
-puts "sibtau_core: placing the Rp bank"
+puts "sibtau_apcore: placing the Rp bank"
 
 # Resistor row, gi ends at the bottom
 set r_bottom [expr {$mp_top + 2.0}]
@@ -476,7 +476,7 @@ cut via3 $riser_x $vdd_y
 rect metal4 [expr {$riser_x - 0.25}] [expr {$vdd_y - 0.25}] [expr {$riser_x + 0.25}] $rail_y
 pin vdd metal3 $vdd_x0 [expr {$vdd_y - 0.5}] [expr {$vdd_x0 + 1.0}] [expr {$vdd_y + 0.5}]
 
-puts "sibtau_core: drawing gi and Cx"
+puts "sibtau_apcore: drawing gi and Cx"
 
 # Trunk of gi from the pull-down to the bank, with Mi's gates
 cut via3 $gi_x $gi_y
@@ -504,7 +504,7 @@ cut via4 $gi_x $cy
 
 # Write the cell
 select top cell
-puts "sibtau_core: [box values]"
+puts "sibtau_apcore: [box values]"
 file mkdir [file dirname $out]
 gds write $out
 
@@ -512,12 +512,12 @@ gds write $out
 set problems [feedback count]
 for {set k 1} {$k <= $problems} {incr k} {
     feedback find $k
-    puts "sibtau_core: problem at [box values]: [feedback why]"
+    puts "sibtau_apcore: problem at [box values]: [feedback why]"
 }
 if {$problems > 0} {
     file delete $out
-    puts "sibtau_core: $problems problems in the GDS output"
+    puts "sibtau_apcore: $problems problems in the GDS output"
     quit -noprompt
 }
-puts "sibtau_core: wrote $out"
+puts "sibtau_apcore: wrote $out"
 quit -noprompt

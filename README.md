@@ -24,7 +24,7 @@ switches.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from one `signoff run
+The chain's figures come from the schematic, from one `signoff run
 signoff/sibtau.toml` over the four corners tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C),
 fast_hot (ff, 1.26 V, 105 C) and slow_hot (ss, 1.14 V, 105 C), at code 4 unless stated. The
 worst value is given with its corner, and the bench that made it names the figure.
@@ -50,8 +50,14 @@ worst value is given with its corner, and the bench that made it names the figur
 | gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.86 dB in 2 samples | missed, open |
 | model against the cell (`model.delay_err_pct`) | at most 10% | not built | open |
 | sequencer bench, reset test, slack and routing | as locked | not built | open |
+| extracted all-pass core, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 55.7 ps at tt (extracted), 21.2 ps at slow_cold | missed at three corners, open |
 | input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 11.0 at tt, 16.9 at slow_hot | stretch, missed |
 | delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.135 over 30 samples | stretch, missed |
+
+The last table row comes from `signoff run signoff/sibtau_core.toml`, which checks the drawn
+all-pass core with its Rp bank (`sibtau_apcore`, 60 by 42 um) on its own: zero DRC errors, an LVS
+match and a capacitance-only extraction that its core bench simulates. That core is not yet in
+the chain, whose core is still the first cut (see `doc/failures.rst`).
 
 Every open row stands in `signoff/pending` with its figure and cause, and the design failures
 behind them are in `doc/failures.rst`.
@@ -78,7 +84,7 @@ standard-cell buffers. A source must reach `in` through a coupling capacitor of 
 ## Use
 
 You need the tools of the IHP SG13G2 flow on PATH (ngspice 45 with the kit's OSDI models, Icarus
-Verilog 13, Tcl 8.6) and the `signoff` command, which is the project's sign-off. Its last line
+Verilog 13, Magic 8.3, KLayout 0.30, Tcl 8.6) and the `signoff` command, which is the project's sign-off. Its last line
 says what a run achieved, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`, each with its reason and, for a missed figure, its best
 value.
@@ -87,7 +93,12 @@ Build the sequencer's simulation file:
 
     make
 
-Run the whole chain at the typical corner and print its figures (or pass `CORNER=slow_cold`):
+Build the drawn core's GDS from its Magic script (part of `make`):
+
+    make layout
+
+Run the whole chain at the typical corner and print every bench's figures with a closing summary
+of met and missed rows (or pass `CORNER=slow_cold`). It fails only where a bench could not run:
 
     make typical
 
@@ -101,10 +112,11 @@ Run the tests and the sign-off of every configuration in `signoff/`, ending with
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, and the top cell |
+| `layout/` | Magic Tcl script that draws the all-pass core with its Rp bank, and its KLayout steps |
 | `rtl/sibtau_seq.sv` | wake-up sequencer and code register |
 | `benches/` | ngspice benches, one for each row of the specification, and block benches |
 | `tools/measure.tcl` | measurements that the benches' figures come from |
 | `tools/figures.tcl` | prints a bench's figures from the data that its deck wrote |
 | `tests/` | tests of the measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (the cell, and the drawn core), the locked limits and the list of open items |
 | `doc/` | design review, design failures and the records of attempts at missed rows |
