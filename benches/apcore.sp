@@ -8,7 +8,6 @@ Sibtau all-pass core and Rp bank AC bench
 
 * supplies, split so that the core's own current can be read
 vdd vdd 0 {vdd}
-vlogic vlogic 0 {vdd}
 vrep vrep 0 {vdd}
 vb vb 0 {vbias}
 
@@ -68,7 +67,7 @@ repeat 16
 end
 alter vpl dc = $mid
 
-* set the sink current and hold d at vb, twice, as the two barely interact
+* set the sink current and hold d at vb, in four alternating passes
 repeat 4
   set lo = 0.5
   set hi = $vsup
