@@ -96,20 +96,30 @@ one transient and measures the last six cycles of each level.
 Start-up tone is not clean at 1 us
 ----------------------------------
 
-At 1.0 to 1.1 us after the supply ramp, out carries a 35 MHz ripple of 15 mV peak to peak and the
-tone's delay reads 0.8 to 4.9 ns (start-up bench, every corner). The cell's own vb drivers are idle
-by 0.6 us and the ripple is absent from in, vb and d, so the likely source is the load cell, whose
-vb generator fires its pulsed drive while it drags its 1 nF input capacitor back after the cell
-under test powers up. A narrow dead band with a relay drive chatters, since the drive current
-drops across the termination and the source before it reaches the capacitor, and a timed linear
-drive oscillated without compensation. The row stays open.
+At 1.0 to 1.1 us after the supply ramp, out carried a 35 MHz ripple of 15 mV peak to peak and the
+tone's delay read 0.8 to 4.9 ns (start-up bench, every corner). The cause was the pulsed vb drive of
+the load cell and of the cell under test: from a supply ramp its comparators fired pulses faster
+than they could react, and vb swung between 0.58 and 1.16 V (bias block from a ramp, tt). The bias
+block now drives vb with a linear five-transistor follower from the always-on divider, with a
+quarter-size replica for vbr and a one-sided pull-up that trips 20 mV below vbr. With 80 uA of
+follower tail the start-up delay read 64.4 ps at tt but 121.6 ps at slow_hot, where the pin was
+still settling at 1 us. With 320 uA of tail, under a second off device for leakage, it reads 52.4
+to 91.2 ps over the four corners.
 
 Wake-up at the cold corner
 --------------------------
 
-At slow_cold the tone comes within 0.5 dB of its settled amplitude only after 453 ns (wake bench),
-against 180 ns at tt. The servo's unity-gain frequency is 6 MHz there against 8 MHz at tt, and it
-must slew the load's gate down from vdd after the sink has come up. The row stays open.
+At slow_cold the tone came within 0.5 dB of its settled amplitude only after 453 ns (wake bench),
+against 180 ns at tt, because the servo slews the load's gate down from vdd after the sink has come
+up. The linear vb follower brought this to 357 ns (176 ns at tt), but a second cause remains. Asleep
+the follower runs on its weak tail and awake on 320 uA, and its offset moves with that current, so
+the pin steps down by about 25 mV at slow_cold (and up by about 35 mV at tt) when the cell wakes.
+The pull-up only acts more than 20 mV below vbr, and the rest recovers through the 1 nF source
+capacitor with a time constant of about 300 ns, set by the follower's output resistance and the 100
+ohm of source and termination. Wider loads on the follower keep vb within 7 to 25 mV of the
+divider over the corners, and a resistor in the diode's drain moves it by a further 2 mV, but
+neither shortens the wake-up. A follower pair of 2 um length made the tone settle after 600 ns at
+tt and was not kept. The row stays open.
 
 All-pass core flat only on a near-cancellation
 ----------------------------------------------
@@ -133,20 +143,36 @@ All-pass core with the reworked bias broke the chain
 
 The reworked bias block (gm regulated on replica slices of M1 against an rppd step, sink current a
 fixed multiple of the load's, a linear vb follower) held gm1*R1 within 0.8% at slow_cold and fast_hot
-but 3.4% low at slow_hot (bias bench). Joined with the all-pass core, the servo on vbi and the
+but 3.4% low at slow_hot (bias bench). Joined with an all-pass core, the servo on vbi and the
 bank drivers, the whole chain at tt read a 1 GHz tone delay of 548 ps with vb 168 mV off its replica
-(tran and ac benches). There was no time left to find the cause, so the first-cut core, bias and
-servo stay in the chain, and the all-pass core is signed off on its own as a drawn cell.
+(tran and ac benches). That run was not repeated and its cause was not found. With the bias ratios
+retuned to the drawn core, the same blocks ran the chain at every corner with vb within 11 mV of its
+replica, and the chain then missed every delay row (doc/attempts/delay_and_gain_3.rst).
+
+Drawn core's delay read at the wrong corner
+-------------------------------------------
+
+The drawn core's row was recorded as 55.7 ps at tt, met, with 37.7 ps at slow_hot. Reading the run
+log of each corner showed 37.7 ps at tt and 55.7 ps at fast_hot (core bench, extracted), so the
+row is met at fast_hot only. The figure had been copied from the sign-off summary, which lists the
+values in order and names only the worst corner. Figures are now taken from each corner's log.
 
 vb generator oscillates after a supply ramp
 -------------------------------------------
 
-From a supply ramp the comparator-driven pulsed vb drivers lift the pin's node faster than the slow
-comparator can react, and vb swings between 0.58 and 1.16 V (bias block from a ramp, tt). From a
-DC start it is quiet, which is why the bias bench never showed it. It is the likely cause of the
-35 MHz ripple on out at start-up. A linear follower with a one-sided pull-up was built and is
-quiet after a ramp at every corner (under 27 mV of slow rise after 1 us), but it belongs to the
-reworked bias that is not in the chain yet.
+From a supply ramp the comparator-driven pulsed vb drivers lifted the pin's node faster than the
+slow comparator could react, and vb swung between 0.58 and 1.16 V (bias block from a ramp, tt). From
+a DC start it was quiet, which is why the bias bench never showed it. The linear follower that
+replaced it is described under the start-up tone above.
+
+vbr taken from vb through a filter
+----------------------------------
+
+Taking vbr from vb through 50 kohm and 2 pF instead of a replica follower removes the followers'
+offset from R1 (vb_shift_mv under 0.001 mV at tt), but the gain ripple with mismatch stayed at
+2.06 dB, and the start-up delay rose to 178 ps at tt and 340 ps at slow_hot. The servo then holds d
+at the pin's own slowly recovering level, so out still drifts by several mV per 100 ns at 1 us.
+The replica stays, and the vb-offset item stays open.
 
 Drawn core: generator traps
 ---------------------------

@@ -34,13 +34,13 @@ xinvn2 inv_s en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.
 
 * iref input
 xirsw iref en ir vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
-xirdiode ir ir vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.74p ps=13.7u pd=13.7u   ; 2.5 uA/um keeps ir well below vn
+xirdiode ir ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; long, so that the follower tails copy it closely
 xirdis ir enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
 
 * start-up steering pair
 * The iref copy pulls vp down while vn is low and moves to vdd once the loop runs,
 * so the loop carries no start-up current in operation.
-xsttail st ir vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u   ; 10 uA from 20 uA of iref
+xsttail st ir vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; 10 uA from 20 uA of iref
 xstkick vp ir st vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.87u pd=6.87u
 xstrun vdd vn st vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.87u pd=6.87u
 
@@ -63,55 +63,61 @@ xifsw if_ref enb if_sw vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.9p ad=2.9p ps=14
 xisvout isv_sw vp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; 10 uA
 xisvsw isv_ref enb isv_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
 
-* always-on references
-xrefbr vdd vbr vss qr sibtau_bias_divider
-xrefb vdd vb vss qb sibtau_bias_divider
+* always-on reference
+xref vdd vref vss qr sibtau_bias_divider
 
-* leakage copies of xpull and xpulldn on vbr
-* At fast_hot the drivers leak tens of nA into the 500 kohm divider, so vbr carries the same
-* leakage to keep vb and vbr together.
-xpullcopy vbr vdd vdd vdd sg13_lv_pmos w=40u l=0.2u ng=10 as=6.96p ad=6.96p ps=51.5u pd=51.5u
-xpulldncopy vbr vss vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.9p ad=2.9p ps=14.9u pd=14.9u
+* vb follower, a five-transistor amplifier with vb on its output side, 320 uA of tail
+* The weak tail holds the pin asleep on a fraction of a microamp, and the switched tails take
+* over awake. The pair's offset moves with its current, so the pin steps by 25 to 35 mV at
+* wake-up and recovers through the 1 nF source capacitor.
+xvbweak vbt qr vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xvbtail1 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+xvbtail2 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+xvbtail3 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+xvbtail4 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+* second off device under the switched tails, for leakage at 105 C
+xvbtsw vbts en vss vss sg13_lv_nmos w=20u l=0.13u ng=5 as=2.9p ad=2.9p ps=25.8u pd=25.8u
+xvbin va vref vbt vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u   ; short, little load on vref
+xvbout vb vb vbt vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+xvbla vad va vdd vdd sg13_lv_pmos w=256u l=2u ng=64 as=37.1p ad=37.1p ps=297u pd=297u
+xrvbla vad va vss rppd w=2u l=10.6u b=0   ; 1.4 kohm, drops the diode's drain toward vb's level
+xvblb vb va vdd vdd sg13_lv_pmos w=256u l=2u ng=64 as=37.1p ad=37.1p ps=297u pd=297u   ; wide, so that both halves stay saturated and the offset small at 320 uA
 
-* pull-up comparator, trips about 45 mV below vbr
-* Half of the vb side drops out while xpull is on, so the comparator releases near 25 mV
-* below vbr and never rests in its linear region.
-xuptail ut qr vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
-xupb1 ua vb ut vss sg13_lv_nmos w=1u l=1u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u   ; 4:1 in equal fingers sets the offset
-xupb2 ua vb uh vss sg13_lv_nmos w=1u l=1u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
-xuphys uh ug ut vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; 2:1 while pulling up
-xupr up vbr ut vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
-xupla ua ua vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.13p ad=0.13p ps=1.77u pd=1.77u
-xuplb up ua vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.13p ad=0.13p ps=1.77u pd=1.77u
+* vbr, the same follower at a quarter of the size and current, unloaded
+* Its output sits at vb's own drain voltages, so the follower's systematic offset cancels
+* between vb and vbr.
+xrweak1 rt qr rw1 vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xrweak2 rw1 qr rw2 vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xrweak3 rw2 qr rw3 vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xrweak4 rw3 qr vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xrtail rt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+xrin ra vref rt vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xrout vbr vbr rt vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xrla rad ra vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=9.28p ad=9.28p ps=74.3u pd=74.3u
+xrrla rad ra vss rppd w=0.5u l=10.6u b=0   ; 5.6 kohm, as in vb's follower
+xrlb vbr ra vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=9.28p ad=9.28p ps=74.3u pd=74.3u
+xcvbr vbr vss cap_cmim w=58u l=58u   ; 5 pF, sets the replica's dominant pole
 
-* pull-up gate drive
-* xpull mirrors a pulse current set by xupon, so each pulse from the slow comparator moves
-* the 1 nF coupling capacitor by less than the dead band, and the drivers do not chatter.
-xupinv ux up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.87u pd=6.87u   ; wide, up only falls to the tail node
-xupsink ux qr vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u   ; carries current only while pulling up
-xupoff ug ux vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xupon ug ux vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.65p ad=0.65p ps=4.87u pd=4.87u   ; sets the pulse current
-xupdiode ug ug vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xpull vb ug vdd vdd sg13_lv_pmos w=40u l=0.2u ng=10 as=6.96p ad=6.96p ps=51.5u pd=51.5u   ; 2.7 mA at tt, long for leakage
+* pull-up comparator, trips about 20 mV below vbr
+* Its output node is the loop's dominant pole, so near the trip point the pull-up regulates
+* smoothly instead of firing pulses into the pin's capacitor.
+xcptail1 ct ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xcptail2 ct ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xcpr1 c vbr ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xcpr2 c vbr ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xcpb1 ca vb ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u   ; two to one sets the trip point
+xcpb2 ca vb ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xcpb3 ca vb ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xcpb4 ca vb ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xcpla ca ca vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=18.6u pd=18.6u
+xcplb c ca vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=18.6u pd=18.6u
+xcoff c en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* pull-down comparator, trips about 45 mV above vbr, releases near 25 mV
-xdntail dt qr vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
-xdnb dn vb dt vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
-xdnr1 da vbr dt vss sg13_lv_nmos w=1u l=1u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u   ; 4:1 in equal fingers sets the offset
-xdnr2 da vbr dh vss sg13_lv_nmos w=1u l=1u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
-xdnhys dh dxb dt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; 2:1 while pulling down
-xdnla da da vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.13p ad=0.13p ps=1.77u pd=1.77u
-xdnlb dn da vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.13p ad=0.13p ps=1.77u pd=1.77u
-
-* pull-down gate drive, mirrored from a pulse current like the pull-up
-xdninv dx dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.87u pd=6.87u   ; wide, dn only falls to the tail node
-xdnsink dx qr vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u   ; carries current only while pulling down
-xdnbufp dxb dx vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
-xdnbufn dxb dx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
-xdnon dg dxb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.3p ad=1.3p ps=9.87u pd=9.87u   ; sets the pulse current
-xdnoff dg dxb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xdndiode dg dg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
-xpulldn vb dg vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.9p ad=2.9p ps=14.9u pd=14.9u   ; 2 mA at tt
+* pull-up for the supply ramp and large dips, two off devices asleep
+* There is no matching pull-down. vb only ever has to be lifted, and a one-sided drive cannot
+* limit-cycle against the follower.
+xpullsw pu enb vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=29p ad=29p ps=258u pd=258u
+xpull vb c pu vdd sg13_lv_pmos w=160u l=0.2u ng=40 as=27.8p ad=27.8p ps=206u pd=206u
 
 * vbi filter, 2 kohm and 8 pF
 xrvbi vb vbi vss rppd w=1u l=7.6u b=0

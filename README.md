@@ -31,33 +31,34 @@ worst value is given with its corner, and the bench that made it names the figur
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 50.3% at slow_cold (39.0% at tt) | missed, open |
+| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 50.7% at slow_cold (39.2% at tt) | missed, open |
 | delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 1.08 ps at fast_hot | met |
-| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.197 at fast_hot | missed, open |
-| longest delay (`codes.delay_max_ps`) | at most 95 ps | 92.7 ps at slow_cold | met |
-| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.47 dB at fast_hot | met |
+| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.196 at fast_hot | missed, open |
+| longest delay (`codes.delay_max_ps`) | at most 95 ps | 94.4 ps at slow_cold | met |
+| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.48 dB at fast_hot | met |
 | gain floor (`ac.gain_min_db`) | at least -6 dB | -17.3 dB at slow_hot (-14.1 dB at tt) | missed, open |
 | input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.1 dBm at slow_cold (-7.3 dBm at tt) | missed at slow_cold, open |
-| step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.014 at fast_hot | met |
-| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 453 ns at slow_cold (180 ns at tt) | missed at slow_cold, open |
-| power-down current at 105 C (`pd.idd_ua`) | at most 5 uA | 3.13 uA at fast_hot | met |
-| active power (`tran.power_mw`) | at most 20 mW at tt | 7.6 mW at tt | met |
-| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 66.4 ps at tt | met |
-| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 54.1 ps at fast_hot, 83.1 ps at slow_cold | met |
-| servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 81.4 deg at tt | met |
-| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 828 to 4935 ps | missed, open |
-| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.66 ps | met |
-| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.86 dB in 2 samples | missed, open |
+| step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.015 at fast_hot | met |
+| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 357 ns at slow_cold (176 ns at tt) | missed at slow_cold, open |
+| power-down current at 105 C (`pd.idd_ua`) | at most 5 uA | 3.85 uA at fast_hot | met |
+| active power (`tran.power_mw`) | at most 20 mW at tt | 8.0 mW at tt | met |
+| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 67.1 ps at tt | met |
+| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 54.5 ps at fast_hot, 84.8 ps at slow_cold | met |
+| servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 80.8 deg at tt | met |
+| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 52.4 ps at fast_hot, 91.2 ps at slow_hot | met |
+| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.76 ps | met |
+| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.93 dB in 1 sample | missed, open |
 | model against the cell (`model.delay_err_pct`) | at most 10% | not built | open |
 | sequencer bench, reset test, slack and routing | as locked | not built | open |
-| extracted all-pass core, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 55.7 ps at tt (extracted), 21.2 ps at slow_cold | missed at three corners, open |
+| extracted all-pass core, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 37.7 ps at tt, 21.2 ps at slow_cold, 55.7 ps at fast_hot, 27.1 ps at slow_hot (extracted) | met at fast_hot only, open |
 | input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 11.0 at tt, 16.9 at slow_hot | stretch, missed |
-| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.135 over 30 samples | stretch, missed |
+| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.156 over 30 samples | stretch, missed |
 
 The last table row comes from `signoff run signoff/sibtau_core.toml`, which checks the drawn
 all-pass core with its Rp bank (`sibtau_apcore`, 60 by 42 um) on its own: zero DRC errors, an LVS
-match and a capacitance-only extraction that its core bench simulates. That core is not yet in
-the chain, whose core is still the first cut (see `doc/failures.rst`).
+match and a capacitance-only extraction that its core bench simulates. The chain keeps the first-cut
+core, because the drawn core, run in the chain, missed the delay rows by a wider margin and also
+missed the 1 GHz tone delay at tt (`doc/attempts/delay_and_gain_3.rst`).
 
 Every open row stands in `signoff/pending` with its figure and cause, and the design failures
 behind them are in `doc/failures.rst`.
