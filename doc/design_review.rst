@@ -52,10 +52,9 @@ First review
      - ``in`` is held at vb by an always-on reference, asleep and awake. The drain servo keeps R1
        free of DC. ``out`` has a keeper. The wake bench takes its settled amplitude from a second
        chain held awake in the same run.
-     - ``servo.phase_margin_deg`` 81 to 92 degrees at 4.7 to 10 MHz with the 1 nF bench
-       capacitors in place. ``wake.settle_ns`` 180 ns at tt, 453 ns at slow_cold (missed).
-       ``startup.delay_ps`` unreadable at 1.0 us because of a ripple on out (missed, see
-       ``doc/failures.rst``)
+     - ``servo.phase_margin_deg`` 82.8 to 90.5 degrees at 4.9 to 10.3 MHz with the 1 nF bench
+       capacitors in place. ``wake.settle_ns`` 172 ns at tt, 316 ns at slow_cold (missed).
+       ``startup.delay_ps`` 52.0 to 84.0 ps (met)
    * - 5
      - Entering sleep with ``out`` clamped turned the follower hard on.
      - serious
@@ -111,8 +110,8 @@ Second review
        near its target (more than 400 kohm within 20 mV), so it follows d and the current
        through R1 stays well under 1 uA. vb then sits off its replica by the servo's input
        offset, which is larger than hoped and is listed in ``signoff/pending``.
-     - ``ac`` bench prints vb_shift_mv: -1.9 mV at tt and -9.8 mV at slow_hot, and -21.9 to
-       +15.8 mV over 30 mismatch samples at tt
+     - ``ac`` bench prints vb_shift_mv: -1.2 mV at tt and -5.8 mV at slow_hot, and -11.8 to
+       +11.2 mV over 30 mismatch samples at tt
    * - 2
      - The running 100 MHz clock of the sequencer alone exceeds the 5 uA sleep current, and the
        benches co-simulate the logic, which draws no supply current.
@@ -125,8 +124,8 @@ Second review
      - A cell powered up asleep cannot pass signal for about 200 us, since the reference charges
        the input capacitor with microamps, yet ready rises.
      - serious
-     - The vb generator has a strong pull-up and pull-down of about 2 mA outside a dead band of
-       about 45 mV, so ``in`` reaches its level within about 0.5 us of power-up, asleep or not.
+     - vb is driven by a linear follower with a strong one-sided pull-up that acts more than
+       20 mV below vbr, so ``in`` reaches its level within about 1 us of power-up awake.
        ready is not yet tied to the reference, and no wake run starts from a power-up asleep, so
        the case stays open in ``signoff/pending``.
      - bias block runs; ``startup`` bench (pending for the asleep power-up)
@@ -157,7 +156,8 @@ Review of the first schematic and of the revised plan
 
 Findings 11 to 24 came from reading the first schematic, rerunning its benches and reviewing the
 revised plan. Figures name the bench that gave them. Rows marked not in CI come from block benches
-of the reworked blocks, which are not yet part of the chain.
+of the reworked blocks. Those blocks, joined with the drawn all-pass core, are kept on the
+repository's branch allpass-chain-attempt3 and are not part of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -171,13 +171,13 @@ of the reworked blocks, which are not yet part of the chain.
    * - 11
      - The core was not working as an all-pass: gm_i 11.0 mS against gm1 16.5 mS, 2*g1*L over 300 ps against 67.5 ps.
      - serious
-     - The all-pass core has M1 and Mi in a p-well tied to t and gm_i at 2.2 to 3 times gm1. Its inductor still reads 2*g1*L = 122 ps against 59.8 ps, because the flat points need a near-cancellation (``doc/failures.rst``).
-     - inductor bench against the core bench at tt (open)
+     - The all-pass core has M1 and Mi in a p-well tied to t and gm_i at 2.2 to 3 times gm1. Its inductor still reads 2*g1*L = 122 ps against 59.8 ps, because the flat points need a near-cancellation (``doc/failures.rst``). The drawn core in the chain read 69 to 93% of deviation, and an analysis shows that the inductor stays mostly series resistance below 1.5 GHz at any gm_i that the kit and the power row allow (``doc/attempts/delay_and_gain_3.rst``). The chain keeps the first cut.
+     - inductor bench against the core bench at tt; ac and codes benches of the drawn core in the chain (open, three attempts)
    * - 12
      - Cbad of the kit is about 0.47 fF/um, so the core's gain is far below the floor.
      - serious
-     - Checked by an AC run (0.48 fF/um at Vgs 0.7 to 0.9 V). Attempt 2 is recorded in ``doc/attempts/delay_and_gain_2.rst``; the p-well tied to t gained 1.2 dB in a core run. Attempt 3 is not recorded yet.
-     - ``ac.gain_min_db`` (open)
+     - Checked by an AC run (0.48 fF/um at Vgs 0.7 to 0.9 V). Attempt 2 is recorded in ``doc/attempts/delay_and_gain_2.rst``; the p-well tied to t gained 1.2 dB in a core run. Attempt 3, the drawn core in the chain, read -16.7 to -20.0 dB (``doc/attempts/delay_and_gain_3.rst``).
+     - ``ac.gain_min_db`` (open, three attempts)
    * - 13
      - vbi was filtered by 2 kohm and 8 pF, so the delay rose to 135 ps at 0.2 GHz.
      - serious
@@ -186,18 +186,18 @@ of the reworked blocks, which are not yet part of the chain.
    * - 14, 19, 22
      - Wake-up waited for the servo to slew the load; Mi was off while the sink came up; the servo could not settle on 20 pF.
      - serious
-     - The reworked bias presets the load, the fixed branch joins Mi's gate with bias_en, and the servo has about 0.88 mS on 27 pF at slow_cold, but it settled in 235 to 390 ns against 80 ns. Not in the chain yet.
-     - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain (open)
+     - The reworked bias presets the load, the fixed branch joins Mi's gate with bias_en, and the servo has about 0.88 mS on 27 pF at slow_cold, but it settled in 235 to 390 ns against 80 ns. It is not in the chain. In the chain, a linear vb follower and a hold on its reference brought the wake-up at slow_cold from 453 to 316 ns; the servo's slewing of the load remains (``doc/failures.rst``).
+     - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain, 316 ns at slow_cold (open)
    * - 15, 20
      - gm1*R1 drifted by 15 to 25% over the corners.
      - serious
-     - The reworked bias regulates gm on replica slices of M1 against an rppd step: within 0.8% at slow_cold and fast_hot, 3.4% low at slow_hot (bias bench). Not in the chain yet.
+     - The reworked bias regulates gm on replica slices of M1 against an rppd step: within 0.8% at slow_cold and fast_hot, 3.4% low at slow_hot (bias bench). Retuned to the drawn core it held 2.23 at tt, +0.7% at slow_cold, -4.7% at fast_hot and -10% at slow_hot. It is not in the chain.
      - bias bench (not in CI)
    * - 16
      - A 35 MHz ripple on out at start-up.
      - minor
-     - Traced to the vb generator, which oscillates after a supply ramp (563 mV peak to peak); a linear follower is quiet after a ramp at every corner but is not in the chain yet.
-     - ``startup.delay_ps`` (open)
+     - Traced to the vb generator, which oscillated after a supply ramp (563 mV peak to peak). The bias block now drives vb with a linear follower and a one-sided pull-up.
+     - ``startup.delay_ps``: 52.0 to 84.0 ps over the corners (met)
    * - 17
      - The sequencer's clock gate is a latch and an AND.
      - minor

@@ -110,16 +110,20 @@ Wake-up at the cold corner
 --------------------------
 
 At slow_cold the tone came within 0.5 dB of its settled amplitude only after 453 ns (wake bench),
-against 180 ns at tt, because the servo slews the load's gate down from vdd after the sink has come
-up. The linear vb follower brought this to 357 ns (176 ns at tt), but a second cause remains. Asleep
-the follower runs on its weak tail and awake on 320 uA, and its offset moves with that current, so
-the pin steps down by about 25 mV at slow_cold (and up by about 35 mV at tt) when the cell wakes.
-The pull-up only acts more than 20 mV below vbr, and the rest recovers through the 1 nF source
-capacitor with a time constant of about 300 ns, set by the follower's output resistance and the 100
-ohm of source and termination. Wider loads on the follower keep vb within 7 to 25 mV of the
-divider over the corners, and a resistor in the diode's drain moves it by a further 2 mV, but
-neither shortens the wake-up. A follower pair of 2 um length made the tone settle after 600 ns at
-tt and was not kept. The row stays open.
+against 180 ns at tt. A run that saved the bias nodes showed three causes. The pulsed vb drive
+recovered the pin slowly, and the linear vb follower brought the figure to 357 ns. When bias_en
+rose, the follower's tails pulled its pair's sources down by about 0.25 V, and the gate charge
+that this took out of the 1 Mohm divider dipped vref by 100 mV for about 300 ns, so vbr, d and the
+pin sagged with it. A 2 pF hold on vref, split between vdd and vss in the divider's ratio so that it
+also follows a supply ramp, brought the figure to 316 ns (172 ns at tt) and kept the start-up tone
+inside its row. The third cause remains: the servo holds the load's gate at vdd until its own bias
+has come up, about 80 ns after bias_en, and then slews it down for another 150 ns, during which d
+falls to 0.82 V and the pin to 0.90 V, and the pin's last 20 mV, inside the pull-up's trip point,
+recover through the 1 nF source capacitor with a time constant of about 300 ns. Wider loads on the
+follower and a resistor in its diode's drain moved vb by about 2 mV without shortening the wake-up,
+and a follower pair of 2 um length made the tone settle after 600 ns at tt and was not kept. A load
+preset from the bias, so that the servo only trims, is the fix that the all-pass chain carries, and
+the first-cut chain does not have it. The row stays open.
 
 All-pass core flat only on a near-cancellation
 ----------------------------------------------

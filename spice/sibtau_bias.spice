@@ -66,10 +66,16 @@ xisvsw isv_ref enb isv_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p p
 * always-on reference
 xref vdd vref vss qr sibtau_bias_divider
 
+* vref hold, split in the divider's own ratio
+* The follower's tails pull its pair's sources down by about 0.25 V when the bias wakes, and
+* the gate charge that this takes out of the 1 Mohm divider dipped vref by 100 mV for 300 ns.
+* Split in the divider's ratio, the hold also follows a supply ramp from the start.
+xcvrefu vref vdd cap_cmim w=32.4u l=32.4u   ; 1.6 pF
+xcvrefd vref vss cap_cmim w=16.2u l=16.2u   ; 0.4 pF
+
 * vb follower, a five-transistor amplifier with vb on its output side, 320 uA of tail
 * The weak tail holds the pin asleep on a fraction of a microamp, and the switched tails take
-* over awake. The pair's offset moves with its current, so the pin steps by 25 to 35 mV at
-* wake-up and recovers through the 1 nF source capacitor.
+* over awake.
 xvbweak vbt qr vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
 xvbtail1 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 xvbtail2 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u

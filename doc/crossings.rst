@@ -1,0 +1,97 @@
+Crossings of the ranges
+=======================
+
+Besides the four sign-off corners, each block's shortest bench was run once at four crossings of
+the specification's ranges. The runs used ``signoff sim`` with a configuration that adds these
+corners to the cell's own, on the schematic at code 4. They are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Process
+     - Supply
+     - Temperature
+     - rppd and cap_cmim
+   * - slow, cold, high supply
+     - ss
+     - 1.26 V
+     - -40 C
+     - wcs
+   * - fast, hot, low supply
+     - ff
+     - 1.14 V
+     - 105 C
+     - bcs
+   * - fast devices, slow passives
+     - ff
+     - 1.26 V
+     - 105 C
+     - wcs
+   * - slow devices, fast passives
+     - ss
+     - 1.14 V
+     - -40 C
+     - bcs
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Case
+     - Figure
+     - Verdict
+   * - bias
+     - bias
+     - every case
+     - vb 0.84 to 1.01 V awake, within 4 mV asleep; 618 to 809 uA awake, 0.9 to 1.2 uA asleep
+     - works
+   * - core
+     - core
+     - every case
+     - 60.8 to 65.5 ps at 1 GHz, 43 to 46% deviation, -8.1 to -13.3 dB
+     - works, with the deviation of the sign-off corners
+   * - follower
+     - follower
+     - every case
+     - -4.3 to -4.5 dB, pole at 32 GHz; keeper 55 mV low asleep at 105 C, as at fast_hot
+     - works
+   * - servo
+     - servo
+     - every case
+     - 80.7 to 85.3 degrees, 7.4 to 8.5 MHz
+     - met
+   * - whole cell
+     - pd
+     - every case at 105 C
+     - 3.54 uA worst (fast, hot, low supply)
+     - met
+   * - whole cell
+     - ac
+     - slow, cold, high supply
+     - 73.2 ps, 43.3%, ripple 1.68 dB, floor -13.7 dB
+     - gain ripple missed (1.5 dB), listed in signoff/pending
+   * - whole cell
+     - ac
+     - fast, hot, low supply
+     - 61.4 ps, 34.2%, ripple 1.22 dB, floor -14.9 dB
+     - ripple met
+   * - whole cell
+     - ac
+     - fast devices, slow passives
+     - 62.7 ps, 36.0%, ripple 1.84 dB, floor -12.0 dB
+     - gain ripple missed (1.5 dB), listed in signoff/pending
+   * - whole cell
+     - ac
+     - slow devices, fast passives
+     - 74.0 ps, 43.2%, ripple 0.66 dB, floor -16.4 dB
+     - ripple met
+
+Delay flatness and the gain floor are missed at every crossing, as at every sign-off corner. The
+gain ripple, met at the four sign-off corners (1.48 dB worst), is missed where the supply is high
+and the passives are at their worst-case corner. Its cause was not analysed, the case is not mended,
+and it is listed in signoff/pending.

@@ -39,20 +39,20 @@ worst value is given with its corner, and the bench that made it names the figur
 | gain floor (`ac.gain_min_db`) | at least -6 dB | -17.3 dB at slow_hot (-14.1 dB at tt) | missed, open |
 | input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.1 dBm at slow_cold (-7.3 dBm at tt) | missed at slow_cold, open |
 | step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.015 at fast_hot | met |
-| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 357 ns at slow_cold (176 ns at tt) | missed at slow_cold, open |
-| power-down current at 105 C (`pd.idd_ua`) | at most 5 uA | 3.85 uA at fast_hot | met |
+| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 316 ns at slow_cold (172 ns at tt) | missed at slow_cold, open |
+| power-down current at 105 C (`pd.idd_ua`) | at most 5 uA | 3.84 uA at fast_hot | met |
 | active power (`tran.power_mw`) | at most 20 mW at tt | 8.0 mW at tt | met |
 | 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 67.1 ps at tt | met |
 | 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 54.5 ps at fast_hot, 84.8 ps at slow_cold | met |
-| servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 80.8 deg at tt | met |
-| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 52.4 ps at fast_hot, 91.2 ps at slow_hot | met |
-| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.76 ps | met |
-| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.93 dB in 1 sample | missed, open |
+| servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 82.8 deg at fast_hot | met |
+| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 52.0 ps at fast_hot, 84.0 ps at slow_cold | met |
+| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.47 ps | met |
+| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.99 dB, 2 of 10 samples | missed, open |
 | model against the cell (`model.delay_err_pct`) | at most 10% | not built | open |
 | sequencer bench, reset test, slack and routing | as locked | not built | open |
 | extracted all-pass core, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 37.7 ps at tt, 21.2 ps at slow_cold, 55.7 ps at fast_hot, 27.1 ps at slow_hot (extracted) | met at fast_hot only, open |
 | input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 11.0 at tt, 16.9 at slow_hot | stretch, missed |
-| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.156 over 30 samples | stretch, missed |
+| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.132 over 30 samples | stretch, missed |
 
 The last table row comes from `signoff run signoff/sibtau_core.toml`, which checks the drawn
 all-pass core with its Rp bank (`sibtau_apcore`, 60 by 42 um) on its own: zero DRC errors, an LVS
@@ -120,4 +120,4 @@ Run the tests and the sign-off of every configuration in `signoff/`, ending with
 | `tools/figures.tcl` | prints a bench's figures from the data that its deck wrote |
 | `tests/` | tests of the measurements |
 | `signoff/` | the sign-off configurations (the cell, and the drawn core), the locked limits and the list of open items |
-| `doc/` | design review, design failures and the records of attempts at missed rows |
+| `doc/` | design review, design failures, the runs at the crossings of the ranges and the records of attempts at missed rows |
