@@ -37,12 +37,18 @@ clean:
 	rm -rf build spec
 
 # Draw the delay core, then add the rppd implant block that Magic leaves out of its GDS
-.PHONY: layout
-layout: build/gds/sibtau_apcore.gds
+.PHONY: layout picture
+layout: build/gds/sibtau_core.gds
 
-build/gds/sibtau_apcore.gds: layout/sibtau_apcore.tcl layout/extblock.py
+build/gds/sibtau_core.gds: layout/sibtau_core.tcl layout/extblock.py
 	mkdir -p $(dir $@)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sibtau_apcore.tcl < /dev/null > build/gds/sibtau_apcore.log 2>&1 || (tail -20 build/gds/sibtau_apcore.log; exit 1)
-	grep "^sibtau_apcore:" build/gds/sibtau_apcore.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sibtau_core.tcl < /dev/null > build/gds/sibtau_core.log 2>&1 || (tail -20 build/gds/sibtau_core.log; exit 1)
+	grep "^sibtau_core:" build/gds/sibtau_core.log
 	test -s $@
 	klayout -b -r layout/extblock.py -rd gds=$@
+
+# Redraw the layout picture in doc
+picture: doc/layout.png
+
+doc/layout.png: build/gds/sibtau_core.gds layout/picture.py
+	klayout -b -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=800

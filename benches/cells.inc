@@ -4,7 +4,7 @@
 .include ../spice/sibtau_input.spice
 .include ../spice/sibtau_bias.spice
 .include ../spice/sibtau_core.spice
-.include ../spice/sibtau_rpbank.spice
 .include ../spice/sibtau_servo.spice
+.include ../spice/sibtau_preset.spice
 .include ../spice/sibtau_follower.spice
 .include ../spice/sibtau.spice

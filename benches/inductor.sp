@@ -3,7 +3,6 @@ Sibtau active inductor tank bench
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/sibtau_core.spice
-.include ../spice/sibtau_rpbank.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 vbias=0.95
@@ -29,8 +28,7 @@ xbuf_b0 b0 b0_src vlogic 0 sg13g2_buf_2
 xbuf_b1 b1 b1_src vlogic 0 sg13g2_buf_2
 xbuf_b2 b2 b2_src vlogic 0 sg13g2_buf_2
 
-xcore in d vpg gi is_ref en vdd 0 sibtau_core
-xbank gi vbi b0 b1 b2 en vdd 0 sibtau_rpbank
+xcore in d vpg is_ref en vbi b0 b1 b2 en vdd 0 sibtau_core
 
 .control
 set num_threads=1

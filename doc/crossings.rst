@@ -3,7 +3,9 @@ Crossings of the ranges
 
 Besides the four sign-off corners, each block's shortest bench was run once at four crossings of
 the specification's ranges. The runs used ``signoff sim`` with a configuration that adds these
-corners to the cell's own, on the schematic at code 4. They are not part of CI.
+corners to the cell's own, on the schematic at code 4. They are not part of CI. They were run
+before the delay core was drawn, its bank shortened and the load preset added, and they have not
+been repeated since.
 
 .. list-table::
    :header-rows: 1

@@ -52,9 +52,9 @@ First review
      - ``in`` is held at vb by an always-on reference, asleep and awake. The drain servo keeps R1
        free of DC. ``out`` has a keeper. The wake bench takes its settled amplitude from a second
        chain held awake in the same run.
-     - ``servo.phase_margin_deg`` 82.8 to 90.5 degrees at 4.9 to 10.3 MHz with the 1 nF bench
-       capacitors in place. ``wake.settle_ns`` 172 ns at tt, 316 ns at slow_cold (missed).
-       ``startup.delay_ps`` 52.0 to 84.0 ps (met)
+     - ``servo.phase_margin_deg`` 82.8 to 90.7 degrees with the 1 nF bench
+       capacitors in place. ``wake.settle_ns`` 155 ns at tt, 198 ns at slow_cold (met).
+       ``startup.delay_ps`` 51.6 to 90.5 ps (met)
    * - 5
      - Entering sleep with ``out`` clamped turned the follower hard on.
      - serious
@@ -82,7 +82,7 @@ First review
    * - 9
      - P1dB is at risk at slow_cold from the follower's sink headroom.
      - minor
-     - The vb window at slow_cold is part of the bias design.
+     - The vb window at slow_cold is part of the bias design. Probed at -10 dBm, the follower stays linear to 0.01 dB, and the compression comes from the core instead: M1 and Mi act as a source-coupled pair that loses 0.35 dB at slow_cold, and the cancellation of M1 against R1 at d multiplies it by 3.2 (``doc/attempts/compression.rst``, three attempts). Missed at slow_cold and open.
      - ``p1db.p1db_dbm`` at every corner
    * - 10
      - The load cell on the measured supply would double the power.
@@ -156,8 +156,8 @@ Review of the first schematic and of the revised plan
 
 Findings 11 to 24 came from reading the first schematic, rerunning its benches and reviewing the
 revised plan. Figures name the bench that gave them. Rows marked not in CI come from block benches
-of the reworked blocks. Those blocks, joined with the drawn all-pass core, are kept on the
-repository's branch allpass-chain-attempt3 and are not part of the cell.
+of the reworked blocks. Those blocks were joined with the drawn all-pass core for attempt 3 of the
+delay rows and were not kept, and they are not part of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +171,8 @@ repository's branch allpass-chain-attempt3 and are not part of the cell.
    * - 11
      - The core was not working as an all-pass: gm_i 11.0 mS against gm1 16.5 mS, 2*g1*L over 300 ps against 67.5 ps.
      - serious
-     - The all-pass core has M1 and Mi in a p-well tied to t and gm_i at 2.2 to 3 times gm1. Its inductor still reads 2*g1*L = 122 ps against 59.8 ps, because the flat points need a near-cancellation (``doc/failures.rst``). The drawn core in the chain read 69 to 93% of deviation, and an analysis shows that the inductor stays mostly series resistance below 1.5 GHz at any gm_i that the kit and the power row allow (``doc/attempts/delay_and_gain_3.rst``). The chain keeps the first cut.
-     - inductor bench against the core bench at tt; ac and codes benches of the drawn core in the chain (open, three attempts)
+     - The all-pass core has M1 and Mi in a p-well tied to t and gm_i at 2.2 to 3 times gm1. Its inductor still reads 2*g1*L = 122 ps against 59.8 ps, because the flat points need a near-cancellation (``doc/failures.rst``). The drawn core in the chain read 69 to 93% of deviation, and an analysis shows that the inductor stays mostly series resistance below 1.5 GHz at any gm_i that the kit and the power row allow (``doc/attempts/delay_and_gain_3.rst``). The chain keeps the first cut, which is drawn with its Rp bank and simulated extracted in every row of the chain.
+     - inductor bench against the core bench at tt; ac and codes benches of the drawn all-pass core in the chain (open, three attempts); ``core.delay_1g_ps`` of the drawn first-cut core, 51.9 to 77.2 ps (met, extracted)
    * - 12
      - Cbad of the kit is about 0.47 fF/um, so the core's gain is far below the floor.
      - serious
@@ -186,8 +186,8 @@ repository's branch allpass-chain-attempt3 and are not part of the cell.
    * - 14, 19, 22
      - Wake-up waited for the servo to slew the load; Mi was off while the sink came up; the servo could not settle on 20 pF.
      - serious
-     - The reworked bias presets the load, the fixed branch joins Mi's gate with bias_en, and the servo has about 0.88 mS on 27 pF at slow_cold, but it settled in 235 to 390 ns against 80 ns. It is not in the chain. In the chain, a linear vb follower and a hold on its reference brought the wake-up at slow_cold from 453 to 316 ns; the servo's slewing of the load remains (``doc/failures.rst``).
-     - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain, 316 ns at slow_cold (open)
+     - The reworked bias presets the load, the fixed branch joins Mi's gate with bias_en, and the servo has about 0.88 mS on 27 pF at slow_cold, but it settled in 235 to 390 ns against 80 ns. It is not in the chain. In the chain, a linear vb follower and a hold on its reference brought the wake-up at slow_cold from 453 to 316 ns. A load preset from a copy of the sink's mirror, the core started with the bank and a stronger bias start-up brought it to 273 ns, and a 3 um pass device for the follower's sink gate, in place of 1 um, brought it under the row. A wider device also speeds the wake-up but lets the start-up tone read the drift of vb after a supply ramp (``doc/failures.rst``).
+     - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain, 198 ns at slow_cold (met)
    * - 15, 20
      - gm1*R1 drifted by 15 to 25% over the corners.
      - serious
@@ -197,7 +197,7 @@ repository's branch allpass-chain-attempt3 and are not part of the cell.
      - A 35 MHz ripple on out at start-up.
      - minor
      - Traced to the vb generator, which oscillated after a supply ramp (563 mV peak to peak). The bias block now drives vb with a linear follower and a one-sided pull-up.
-     - ``startup.delay_ps``: 52.0 to 84.0 ps over the corners (met)
+     - ``startup.delay_ps``: 51.6 to 90.5 ps over the corners (met)
    * - 17
      - The sequencer's clock gate is a latch and an AND.
      - minor
@@ -211,8 +211,8 @@ repository's branch allpass-chain-attempt3 and are not part of the cell.
    * - 21
      - The bank's off switches load Mi's gate and push code 7 up at the slow corners.
      - serious
-     - The switches' capacitance is in every core run; code 7 over code 0 reads 1.33 to 1.36 over the corners on the best point, below the 1.4 limit.
-     - core bench at every corner (open)
+     - The switches' capacitance is in every core run; code 7 over code 0 reads 1.33 to 1.36 over the corners on the best point, below the 1.4 limit. In the chain with the drawn first-cut core, the wiring moved the delay's peak over Rp below code 7, and the bank's resistors were halved to keep every step positive (``doc/failures.rst``).
+     - ``codes.delay_ratio`` 1.129 to 1.150 and ``codes.delay_step_min_ps`` 0.68 ps at every corner, extracted core (open)
    * - 23
      - The first servo had the wrong sign for vbi.
      - minor

@@ -32,9 +32,9 @@ Wake-up waits for the servo
 When bias_en rises, M1's sink comes up with the bias currents while the PMOS load waits for the
 servo to slew vpg down from vdd. ``in`` dips by about 60 mV and recovers through the 1 nF input
 capacitor with a time constant near 175 ns, so the servo's own 80 ns budget is missed (bias block
-runs with the core, tt). The wake bench still met 200 ns at tt with 4 ns to spare. The fix, a
-load current preset from the same bias as the sink so that the servo only trims, is not built
-yet.
+runs with the core, tt). The wake bench still met 200 ns at tt with 4 ns to spare. The load preset
+from the sink's mirror that now leaves the servo only a trim is described under the wake-up after
+the load preset below.
 
 Constant-gm loop does not hold gm*R within 2%
 ---------------------------------------------
@@ -121,9 +121,99 @@ has come up, about 80 ns after bias_en, and then slews it down for another 150 n
 falls to 0.82 V and the pin to 0.90 V, and the pin's last 20 mV, inside the pull-up's trip point,
 recover through the 1 nF source capacitor with a time constant of about 300 ns. Wider loads on the
 follower and a resistor in its diode's drain moved vb by about 2 mV without shortening the wake-up,
-and a follower pair of 2 um length made the tone settle after 600 ns at tt and was not kept. A load
-preset from the bias, so that the servo only trims, is the fix that the all-pass chain carries, and
-the first-cut chain does not have it. The row stays open.
+and a follower pair of 2 um length made the tone settle after 600 ns at tt and was not kept. The
+third cause is removed by the load preset below.
+
+Wake-up after the load preset
+-----------------------------
+
+A run that saved the bias nodes showed that at slow_cold the constant-gm loop came up only 75 ns
+after bias_en, because the start-up kick (2 um at 0.13 um) sat below its threshold with ir near
+0.46 V and pulled vp down with a few uA. Until then the core's RL fed vb through R1 with M1 off,
+and vb rose by 13 mV. Once the loop was up, M1 carried the whole sink current until bank_en,
+since Mi's gate is held low until the bank is enabled. Three changes were made:
+
+* The kick and run devices are 16 um wide on a 20 uA tail, and the loop is up about 40 ns after
+  bias_en at slow_cold, 40 ns before bank_en.
+* The core's bias_en pin is wired to bank_en, so the sink, RL and Mi start together.
+* A load preset (``sibtau_preset``) diode-connects eight of XMP's fingers on vpg, carrying four
+  times XMR's current, until out_en rises. The load carries 0.41 to 0.42 of the sink's current
+  at every corner, so the replica follows the sink's mirror as it charges and sets vpg within about
+  25 mV of its servoed level.
+
+With the preset the pin's largest dip fell from 38 to 15 mV (wake bench, slow_cold), and d came
+within 10 mV of its settled level at out_en. The wake-up figures are in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - With the preset
+   * - tt
+     - 172 ns
+     - 163 ns
+   * - slow_cold
+     - 316 ns
+     - 273 ns
+   * - fast_hot
+     - 148 ns
+     - 145 ns
+   * - slow_hot
+     - 163 ns
+     - 161 ns
+
+The first preset was a two-finger replica on one XMR copy, joined to vpg through a transmission gate
+of 4 um devices. Its 50 uA could not slew the servo's 2 pF in the 20 ns between bank_en and out_en,
+and the gate's devices were barely on at vpg's level at 1.14 V and -40 C, so vpg was still 340 mV
+above its level when out_en rose (wake-up of the cell from fixed enable edges, slow_cold). Eight
+fingers behind the same gate left 150 mV. Putting the diode on vpg itself, with its switches at the
+supply and ground ends, brought this to 22 mV.
+
+Follower sink gate slow at the cold corner
+------------------------------------------
+
+With the load preset, the tone at slow_cold still came within 0.5 dB only after 273 ns (wake
+bench), while d and vpg were within a few mV of their levels from 160 ns on. The remaining cause is
+the follower's sink. Its gate and 3 pF decoupling are charged from if_ref through XMPASS, a 1 um
+NMOS whose gate sits at vdd. Near the sink gate's level of 0.58 V that device is in weak inversion
+at -40 C and passes under 4 uA once the sink gate is above 0.5 V, so the sink gate was still 64 mV
+low 150 ns after out_en. A 10 um XMPASS brought the wake bench to 172 ns at slow_cold with the load
+preset, and to 245 ns without it, so both changes are needed. Driving if_ref harder helps little, because once if_ref is 0.1 V above the sink gate,
+XMPASS's current is set by the sink gate's own voltage. Enabling the follower with bias_en instead
+of out_en read about 214 ns (wake-up of the cell from fixed enable edges, slow_cold) and would take
+away the sequencer's output step, so it was not kept.
+
+A wide XMPASS exposed a second problem in the start-up bench. After the supply ramp at slow_cold,
+vb is still rising at about 50 mV/us at 1 us (0.83 V at 400 ns, 0.90 V at 1.1 us), because the
+0.25 uA divider recharges its 2 pF hold after the follower has woken. With a slow sink gate, the
+gate's own rise held out steady against that drift. With a fast one, out follows d upward by about
+24 mV/us, and the start-up measure, which times crossings of the window's mean, reads the drift as
+delay. A fit of both tones with their drift removed gives about 90 ps at every width. The table
+gives both rows at slow_cold against the width of XMPASS (wake and start-up benches, extracted
+core; the 1 um wake-up figure is from the schematic core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMPASS
+     - wake.settle_ns
+     - startup.delay_ps
+   * - 1 um
+     - 273
+     - 80.8
+   * - 3 um
+     - 198
+     - 90.5
+   * - 5 um
+     - 185
+     - 160.5
+   * - 10 um
+     - 173
+     - 170.5
+
+The follower uses 3 um, where both rows are met at slow_cold with little margin. The drift of vb
+after a supply ramp is not mended and is listed in ``signoff/pending``.
 
 All-pass core flat only on a near-cancellation
 ----------------------------------------------
@@ -187,3 +277,17 @@ bottom substrate ties touched the gate rows. A joined gate is labelled G rather 
 wiring read a stale position until a missing label stopped the script. A via area whose centre fell
 off the 5 nm grid came out 0.195 um wide and Magic wrote no cut for it, which broke LVS, so every
 cut is snapped first and the script stops on any problem that Magic reports while writing the GDS.
+
+Drawn first-cut core: bank past the delay peak
+----------------------------------------------
+
+With the first-cut core drawn and extracted, the chain's delay fell from code 5 to code 7 by up to
+2.4 ps at tt and 1.7 ps at fast_hot, and the code ratio dropped from about 1.2 to 1.06 (codes bench,
+extracted core with the other blocks as schematics). The drawing adds about 27 fF between d and t
+across M1's fingers, 36 fF from t to the rails and 16 fF on Mi's gate, against the 17 fF of wiring
+that the schematic had estimated. The larger tank capacitance moves the peak of the delay over Rp
+from near 700 ohm down to about 430 ohm, below code 7's 600 ohm. The bank's resistors were halved
+in length, which puts code 7 at about 390 ohm and code 0 at about 150 ohm. Every step is positive
+again (0.68 ps at fast_hot), the ratio is 1.13 to 1.15, and the gain ripple at fast_hot fell from
+1.78 to 1.25 dB. A sweep of the units at 80%, 65%, 50% and 40% of their length at tt chose 50%,
+where the 1 GHz tone delay at fast_hot keeps 4 ps above its row.

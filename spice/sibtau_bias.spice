@@ -40,9 +40,11 @@ xirdis ir enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37
 * start-up steering pair
 * The iref copy pulls vp down while vn is low and moves to vdd once the loop runs,
 * so the loop carries no start-up current in operation.
-xsttail st ir vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; 10 uA from 20 uA of iref
-xstkick vp ir st vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.87u pd=6.87u
-xstrun vdd vn st vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.87u pd=6.87u
+* The pair is wide because at slow_cold ir sits near 0.46 V, below the threshold of a
+* 2 um device, and a narrow kick left the loop off for 80 ns after bias_en.
+xsttail st ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; 20 uA from 20 uA of iref
+xstkick vp ir st vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+xstrun vdd vn st vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 
 * constant-gm loop
 xna vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; M1 length, about 40 uA/um

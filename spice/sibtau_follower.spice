@@ -18,7 +18,10 @@ XMF drain d out vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=9.28p as=10.44p pd=68.6u
 * XMDF copies one footer finger under the diode so that the ratio holds.
 XMD if_ref if_ref dfoot vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMDF dfoot vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMPASS if_ref en gate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* XMPASS sets how fast the sink gate and its 3 pF reach if_ref after out_en. At 1 um it passed
+* under 4 uA near the gate's 0.58 V at slow_cold and missed the wake-up. At 5 um and more the
+* output settles onto vb's slow drift after a supply ramp and the start-up tone misses.
+XMPASS if_ref en gate vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.87p ad=0.87p ps=6.87u pd=6.87u
 XMPD gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMS out gate foot vss sg13_lv_nmos w=164u l=0.3u ng=41 ad=24.36p as=24.36p pd=180.2u ps=180.2u
 

@@ -43,6 +43,26 @@ test figures-codes {eight codes of rising delay print their ratio} -body {
     list $status [format %.3f $ratio]
 } -result {0 1.700}
 
+test figures-core {the core bench prints code 4's delay and the ratio over the codes} -body {
+    set core [makeDirectory core_data]
+    for {set code 0} {$code < 8} {incr code} {
+        write_delay [file join $core code$code.dat] [expr {(50 + 5 * $code) * 1e-12}]
+    }
+    write_delay [file join $core ac.dat] 70e-12
+    lassign [figures core $core] status output
+    regexp {delay_ratio = (\S+)} $output -> ratio
+    list $status [regexp {delay_1g_ps = 70(\.0+)?\M} $output] [format %.3f $ratio]
+} -result {0 1 1.700}
+
+test figures-core-missing {the core bench fails without its code 4 table} -body {
+    set core [makeDirectory core_gap_data]
+    for {set code 0} {$code < 8} {incr code} {
+        write_delay [file join $core code$code.dat] 60e-12
+    }
+    lassign [figures core $core] status output
+    list $status [string match "*error: measure: no data file*" $output]
+} -result {1 1}
+
 test figures-codes-gap {a missing code fails} -body {
     set codes [makeDirectory gap_data]
     foreach code {0 1 2 4} {

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 proc usage {} {
-    puts stderr "usage: figures.tcl ac|codes|step|tone|p1db|wake|loop FOLDER \[options\]"
+    puts stderr "usage: figures.tcl ac|codes|core|step|tone|p1db|wake|loop FOLDER \[options\]"
     exit 2
 }
 
@@ -52,6 +52,11 @@ proc figures_codes {folder} {
         incr code
     }
     ::measure::report [::measure::code_figures $delays]
+}
+
+proc figures_core {folder} {
+    figures_ac $folder
+    figures_codes $folder
 }
 
 proc figures_step {folder} {
@@ -133,6 +138,7 @@ if {[catch {
     switch -- $kind {
         ac {figures_ac $folder}
         codes {figures_codes $folder}
+        core {figures_core $folder}
         step {figures_step $folder}
         tone {figures_tone $folder {*}$options}
         p1db {figures_p1db $folder {*}$options}

@@ -6,8 +6,9 @@ The third attempt runs the whole chain on the drawn all-pass core. The extracted
 replica slices of M1 against an rppd step of R1's length. The servo sets Mi's gate bias vbi, and the
 bank drivers join the fixed branch with bias_en. The bias ratios were retuned to the drawn sizes (M1
 16 fingers of 2.5/0.13 um, load 24 fingers, Ms 80 fingers, R1 rppd 4/1.6 um), with gm1*R1 set to
-2.26, the value of the core bench at its 3 mA load. These netlists are kept on the repository's
-branch allpass-chain-attempt3 and are not part of the cell.
+2.26, the value of the core bench at its 3 mA load. The drawn core's netlist, layout script and
+bench are in the project's history at commit c802208. The retuned blocks of this chain were not
+kept, and they are not part of the cell.
 
 Results
 -------
