@@ -194,6 +194,14 @@ proc widen {x xc y} {
     rect metal2 [expr {$x > $xc ? $x - 0.1 : $x + 0.1}] [expr {$y - 0.145}] $outer [expr {$y + 0.145}]
 }
 
+# Take an inverter's two drains up to metal3 at one column
+proc drains_up {x xc pmos_y nmos_y} {
+    foreach y [list $pmos_y $nmos_y] {
+        widen $x $xc $y
+        cut via2 $x $y
+    }
+}
+
 # Join a one-finger device's source to the side of its own guard ring
 proc to_ring {x xc y} {
     set side [expr {$x > $xc ? $xc + 0.845 : $xc - 0.845}]
@@ -347,10 +355,7 @@ rect metal1 [expr {[lindex [bounds xsl] 2] - 0.6}] [expr {$yc - 0.15}] [expr {$x
 
 # biasb from the inverter's drains to SL's gate strap and Md's gate
 set x [lindex $term(mpi) 0]
-widen $x $xc [lindex $term(mpi) 4]
-widen $x $xc [lindex $term(mni) 4]
-cut via2 $x [lindex $term(mpi) 4]
-cut via2 $x [lindex $term(mni) 4]
+drains_up $x $xc [lindex $term(mpi) 4] [lindex $term(mni) 4]
 set sl_g [dict get $sl G]
 set y [mid $sl_g]
 cut via2 [expr {[lindex $sl_g 2] - 0.15}] $y
@@ -580,10 +585,7 @@ foreach bit $logic_bits {
 
     # bn: inverter drains to the NAND's gate line
     set x1 [lindex $term(pb) 0]
-    widen $x1 $c0 $p_y
-    widen $x1 $c0 $n_y
-    cut via2 $x1 $p_y
-    cut via2 $x1 $n_y
+    drains_up $x1 $c0 $p_y $n_y
     cut via2 $c1 $mid_y
     wire metal3 0.145 $x1 $n_y $x1 $p_y
     wire metal3 0.145 $x1 $mid_y $c1 $mid_y
@@ -636,10 +638,7 @@ lappend enable_xs $ci
 to_ring [lindex $term(pe) 1] $ci $p_y
 to_ring [lindex $term(ne) 1] $ci $n_y
 set bankb_x [lindex $term(pe) 0]
-widen $bankb_x $ci $p_y
-widen $bankb_x $ci $n_y
-cut via2 $bankb_x $p_y
-cut via2 $bankb_x $n_y
+drains_up $bankb_x $ci $p_y $n_y
 set logic_right [expr {$ci + $pitch / 2.0}]
 pin bank_en metal3 [expr {[lindex $enable_xs 0] - 0.1}] [expr {$enable_y - 0.15}] [expr {$ci + 0.1}] [expr {$enable_y + 0.15}]
 
