@@ -82,7 +82,7 @@ First review
    * - 9
      - P1dB is at risk at slow_cold from the follower's sink headroom.
      - minor
-     - The vb window at slow_cold is part of the bias design. Probed at -10 dBm, the follower stays linear to 0.01 dB, and the compression comes from the core instead: M1 and Mi act as a source-coupled pair that loses 0.35 dB at slow_cold, and the cancellation of M1 against R1 at d multiplies it by 3.2 (``doc/attempts/compression.rst``, three attempts). Missed at slow_cold and open.
+     - The vb window at slow_cold is part of the bias design. Probed at -10 dBm, the follower stays linear to 0.01 dB, and the compression comes from the core instead: M1 and Mi act as a source-coupled pair that loses 0.35 dB at slow_cold, and the cancellation of M1 against R1 at d multiplies it by 3.2 (``doc/attempts/compression_1.rst`` to ``compression_3.rst``, three attempts). Missed at slow_cold and open.
      - ``p1db.p1db_dbm`` at every corner
    * - 10
      - The load cell on the measured supply would double the power.
