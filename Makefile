@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac codes step tran p1db wake pd startup noise servo
 CORNER ?= tt
 
-.PHONY: all rtl test check typical bench signoff clean
+.PHONY: all rtl test check typical bench logic signoff clean
 
 all: rtl layout
 
@@ -29,6 +29,10 @@ typical: all
 
 bench: all
 	signoff sim signoff/sibtau.toml $(BENCH) --corner $(CORNER)
+
+# Run the sequencer's self-checking bench and reset test in Icarus
+logic:
+	tclsh tools/logic.tcl
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

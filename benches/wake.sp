@@ -45,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 600n 0 50p
-wrdata wake.dat v(pd) v(out) v(in)
+wrdata wake.dat v(pd) v(out) v(in) v(bias_en) v(ready)
 wrdata settled.dat v(out_ref)
 .endc
 .end

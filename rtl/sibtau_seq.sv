@@ -5,7 +5,9 @@
 module sibtau_seq #(
     parameter int BIAS_CYCLES = 8,
     parameter int BANK_CYCLES = 2,
-    parameter int OUT_CYCLES  = 4
+    // Hold ready until 200 ns after bias_en, so that it never rises before a tone that meets the
+    // 200 ns wake-up from pd. The wake bench settles about 177 ns after bias_en at slow_cold.
+    parameter int OUT_CYCLES  = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,

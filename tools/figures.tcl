@@ -113,12 +113,19 @@ proc figures_wake {folder frequency to} {
     set woken [data $folder wake.dat]
     set settled [data $folder settled.dat]
     set times [::measure::column $woken time]
-    set release [::measure::crossing $times [::measure::column $woken v(pd)] \
-                     [expr {[tcl::mathfunc::max {*}[::measure::column $woken v(pd)]] / 2.0}] fall 0]
+    set level [expr {[tcl::mathfunc::max {*}[::measure::column $woken v(pd)]] / 2.0}]
+    set release [::measure::crossing $times [::measure::column $woken v(pd)] $level fall 0]
     set time [::measure::settle_time $times [::measure::column $woken v(out)] \
                   [::measure::column $settled time] [::measure::column $settled v(out_ref)] $frequency $release $to]
     set dip [::measure::largest_dip $times [::measure::column $woken v(in)] $frequency $release $to]
-    ::measure::report [dict create settle_ns [expr {$time * 1e9}] in_dip_mv [expr {$dip * 1e3}]]
+
+    # time bias_en and ready from pd's fall
+    set bias [::measure::crossing $times [::measure::column $woken v(bias_en)] $level rise $release]
+    set ready [::measure::crossing $times [::measure::column $woken v(ready)] $level rise $release]
+
+    ::measure::report [dict create settle_ns [expr {$time * 1e9}] in_dip_mv [expr {$dip * 1e3}] \
+                           bias_en_ns [expr {($bias - $release) * 1e9}] ready_ns [expr {($ready - $release) * 1e9}] \
+                           ready_margin_ns [expr {($ready - $release - $time) * 1e9}]]
 }
 
 proc figures_loop {folder} {
