@@ -16,6 +16,9 @@ xirefl_out irefl irefl_d vddl vddl sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4
 rsource emf src 50
 cinput src in 1n
 
-* next cell through a coupling capacitor, termination open, always awake at code 4
-coutput out inl 1n
+* next cell through on-chip MIM, termination open, always awake at code 4
+* Two 70 um squares make 14.7 pF at typical, since one MIM may not exceed 5625 um2. The bottom
+* plate faces out, so that its substrate capacitance loads the follower and not the next cell.
+xcoutput_a inl out cap_cmim w=70u l=70u
+xcoutput_b inl out cap_cmim w=70u l=70u
 xload inl terml outl irefl vddl vddl 0 0 vddl vddl vddl 0 sibtau

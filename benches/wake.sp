@@ -36,7 +36,8 @@ iref_ref irefr_d 0 20u
 xiref_ref_diode irefr_d irefr_d vddr vddr sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 xiref_ref_out iref_ref irefr_d vdd_ref vdd_ref sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 xref in_ref in_ref out_ref iref_ref vdd_ref vdd_ref 0 0 vdd_ref vdd_ref vdd_ref 0 sibtau
-coutput_ref out_ref inl_ref 1n
+xcoutput_ref_a inl_ref out_ref cap_cmim w=70u l=70u
+xcoutput_ref_b inl_ref out_ref cap_cmim w=70u l=70u
 xirefl_ref_out irefl_ref irefl_d vddl vddl sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 xload_ref inl_ref terml_ref outl_ref irefl_ref vddl vddl 0 0 vddl vddl vddl 0 sibtau
 
