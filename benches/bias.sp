@@ -37,6 +37,12 @@ xisvload isv_load isv_load 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.44p ad=0.44p ps=
 
 .control
 set num_threads=1
+
+* gm*R of the constant-gm loop, which sets gm1*R1 in the core
+op
+let loop_gm_r = @n.xbias.xna.nsg13_lv_nmos[gm]*v(xbias.rs)/@n.xbias.xnb.nsg13_lv_nmos[ids]
+echo "loop_gm_r = $&loop_gm_r"
+
 save vb vbr vbi i(vsupply) i(vis) i(vif) i(visv)
 
 * run awake, then asleep for 5 us
