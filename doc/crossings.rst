@@ -3,9 +3,12 @@ Crossings of the ranges
 
 Besides the four sign-off corners, each block's shortest bench was run once at four crossings of
 the specification's ranges. The runs used ``signoff sim`` with a configuration that adds these
-corners to the cell's own, on the schematic at code 4. They are not part of CI. They were run
-before the delay core was drawn, its bank shortened and the load preset added, and they have not
-been repeated since.
+corners to the cell's own, at code 4. They are not part of CI.
+
+The first set of runs used the schematic core, before the delay core was drawn, its bank shortened
+and the load preset added. The two whole-cell ac runs that missed the gain ripple were then
+repeated on the drawn core as extracted (capacitance only), with the other blocks as schematics, as
+in every sign-off row. The other rows have not been repeated on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +39,42 @@ been repeated since.
      - -40 C
      - bcs
 
-Results
--------
+Drawn core
+----------
+
+Both runs are ``signoff sim`` of the ac bench at one corner, with the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Delay at 1 GHz
+     - Deviation
+     - Gain ripple
+     - Gain floor
+     - Verdict
+   * - slow, cold, high supply
+     - 71.1 ps
+     - 41.3%
+     - 1.23 dB
+     - -13.1 dB
+     - ripple met
+   * - fast devices, slow passives
+     - 63.0 ps
+     - 34.5%
+     - 1.56 dB
+     - -11.6 dB
+     - gain ripple missed by 0.06 dB, listed in signoff/pending
+
+On the drawn core the ripple is met where the supply is high and the devices are slow, and it is
+still missed where the devices are fast and the passives slow, though by 0.06 dB against the
+schematic core's 0.34 dB. Delay flatness and the gain floor are missed in both cases, as at every
+sign-off corner.
+
+Schematic core
+--------------
+
+These rows come from the schematic core and stand as they were run.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +113,7 @@ Results
      - ac
      - slow, cold, high supply
      - 73.2 ps, 43.3%, ripple 1.68 dB, floor -13.7 dB
-     - gain ripple missed (1.5 dB), listed in signoff/pending
+     - gain ripple missed (1.5 dB), met on the drawn core
    * - whole cell
      - ac
      - fast, hot, low supply
@@ -86,14 +123,13 @@ Results
      - ac
      - fast devices, slow passives
      - 62.7 ps, 36.0%, ripple 1.84 dB, floor -12.0 dB
-     - gain ripple missed (1.5 dB), listed in signoff/pending
+     - gain ripple missed (1.5 dB), still missed on the drawn core
    * - whole cell
      - ac
      - slow devices, fast passives
      - 74.0 ps, 43.2%, ripple 0.66 dB, floor -16.4 dB
      - ripple met
 
-Delay flatness and the gain floor are missed at every crossing, as at every sign-off corner. The
-gain ripple, met at the four sign-off corners (1.48 dB worst), is missed where the supply is high
-and the passives are at their worst-case corner. Its cause was not analysed, the case is not mended,
-and it is listed in signoff/pending.
+On the schematic core the gain ripple, met at the four sign-off corners (1.48 dB worst), was missed
+where the supply is high and the passives are at their worst-case corner. Its cause was not
+analysed, and the remaining miss is not mended.

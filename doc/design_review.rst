@@ -71,9 +71,9 @@ First review
    * - 7
      - A model with only gm1, G, Cp and L cannot agree with the cell within 10%.
      - serious
-     - The model will also take the tank's series resistance, R1*Cd and the follower. The model
-       is not built yet and its row is listed in ``signoff/pending``.
-     - ``model.delay_err_pct`` (pending)
+     - The model takes every element of the core's network, measured on the whole cell at each
+       corner, and the follower's gain and pole (findings 29 to 32).
+     - ``model.delay_err_pct``: 0.81% worst, at slow_cold (met)
    * - 8
      - R1 and M1 alone give about 4.8 nV/rtHz against the 4 nV/rtHz stretch row.
      - minor
@@ -139,25 +139,32 @@ Second review
    * - 5
      - The model knows the inductor at code 4 only, so its delay is wrong at other codes.
      - serious
-     - The model bench is to measure L, loss and series resistance at every code and compare
-       codes 0, 4 and 7. The model is not built yet.
-     - ``model.delay_err_pct`` (pending)
+     - The model bench measures the Rp bank's admittance at every code and compares codes 0, 4
+       and 7 with the cell.
+     - ``model.delay_err_pct``, worst of codes 0, 4 and 7 (met)
    * - 6
      - Cells cannot be cascaded on chip, since the output sits 0.6 V below the next input and an
        on-chip coupling capacitor of 300 pF is impractical. An ideal 1 nF bench capacitor hides
        this.
      - serious
-     - Not fixed. A PMOS follower with its output at vb, fed from d through a few pF, changes the
-       architecture and needs its own review. The case is listed in ``signoff/pending``.
-     - none yet
+     - The case assumed too much. The next cell's input is held at its own vb, so the coupling
+       capacitor only has to pass the band. The benches join the cells through 14.7 pF of MIM, two
+       70 um squares. Against an ideal 1 nF it reads 65.8 ps against 67.5 ps at 1 GHz and -13.6 dB
+       against -13.7 dB of lowest gain at tt (ac bench, extracted core), and every row of the ac,
+       wake and start-up benches holds at tt and slow_cold, the wake-up at slow_cold at its 200 ns
+       limit (198 ns with 1 nF). The interface of a cascaded line stays in ``signoff/pending``
+       (``cascade``).
+     - ``ac``, ``wake`` and ``startup`` benches with the on-chip coupling
 
 Review of the first schematic and of the revised plan
 -----------------------------------------------------
 
 Findings 11 to 24 came from reading the first schematic, rerunning its benches and reviewing the
-revised plan. Figures name the bench that gave them. Rows marked not in CI come from block benches
-of the reworked blocks. Those blocks were joined with the drawn all-pass core for attempt 3 of the
-delay rows and were not kept, and they are not part of the cell.
+revised plan. Figures name the bench that gave them. Several fixes were made in reworked blocks
+(a gm-regulated bias, a servo on vbi and the all-pass core) that were joined with the drawn all-pass
+core for attempt 3 of the delay rows and were not kept, so they are not part of the cell. Where that
+matters, the row says whether the fix is in the cell and gives the cell's own figure, and every case
+not fixed in the cell is an item of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,18 +188,18 @@ delay rows and were not kept, and they are not part of the cell.
    * - 13
      - vbi was filtered by 2 kohm and 8 pF, so the delay rose to 135 ps at 0.2 GHz.
      - serious
-     - The all-pass core's bench holds vbi behind 20 pF, and its delay is flat below the band (no rise at 0.2 GHz in the core study). The chain keeps the old filter until the all-pass core joins it.
-     - core bench (schematic); chain not rerun
+     - Not in the cell. The all-pass core's bench held vbi behind 20 pF, and its delay was flat below the band (no rise at 0.2 GHz in the core study), but that core is not in the cell. The cell's vbi is still vb through 2 kohm and 8 pF, and its delay rises to 421 to 559 ps at 0.1 GHz and 139 to 150 ps at 0.2 GHz over the four corners (ac bench, extracted core, tt 497 and 139 ps). Listed in ``signoff/pending`` as ``vbi-decoupling``.
+     - ``ac`` bench below the band (the delay at 0.1 and 0.2 GHz is read from its data, not printed as a figure)
    * - 14, 19, 22
      - Wake-up waited for the servo to slew the load; Mi was off while the sink came up; the servo could not settle on 20 pF.
      - serious
-     - The reworked bias presets the load, the fixed branch joins Mi's gate with bias_en, and the servo has about 0.88 mS on 27 pF at slow_cold, but it settled in 235 to 390 ns against 80 ns. It is not in the chain. In the chain, a linear vb follower and a hold on its reference brought the wake-up at slow_cold from 453 to 316 ns. A load preset from a copy of the sink's mirror, the core started with the bank and a stronger bias start-up brought it to 273 ns, and a 3 um pass device for the follower's sink gate, in place of 1 um, brought it under the row. A wider device also speeds the wake-up but lets the start-up tone read the drift of vb after a supply ramp (``doc/failures.rst``).
+     - In the cell, by other means. The reworked bias and servo (load preset, fixed branch with bias_en, about 0.88 mS on 27 pF) settled in 235 to 390 ns against 80 ns and are not in the cell. The cell's servo drives the PMOS load's gate, not vbi, so the 20 pF of finding 22 is not on its output, and its sink, RL and Mi's fixed branch all start with bank_en, so Mi conducts whenever Ms does. In the cell, a linear vb follower and a hold on its reference brought the wake-up at slow_cold from 453 to 316 ns. A load preset from a copy of the sink's mirror, the core started with the bank and a stronger bias start-up brought it to 273 ns, and a 3 um pass device for the follower's sink gate, in place of 1 um, brought it under the row. A wider device also speeds the wake-up but lets the start-up tone read the drift of vb after a supply ramp (``doc/failures.rst``).
      - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain, 198 ns at slow_cold (met)
    * - 15, 20
      - gm1*R1 drifted by 15 to 25% over the corners.
      - serious
-     - The reworked bias regulates gm on replica slices of M1 against an rppd step: within 0.8% at slow_cold and fast_hot, 3.4% low at slow_hot (bias bench). Retuned to the drawn core it held 2.23 at tt, +0.7% at slow_cold, -4.7% at fast_hot and -10% at slow_hot. It is not in the chain.
-     - bias bench (not in CI)
+     - Not in the cell. The reworked bias regulated gm on replica slices of M1 against an rppd step, within 0.8% at slow_cold and fast_hot and 3.4% low at slow_hot, but it is not in the cell. The cell's constant-gm loop holds gm*R at 0.823 at tt, 0.773 at slow_cold, 0.851 at fast_hot and 0.747 at slow_hot (bias bench, ``loop_gm_r``, schematic). Listed in ``signoff/pending`` as ``gm-regulation``.
+     - ``bias`` bench, ``loop_gm_r`` at every corner (a block bench that no row reads); ``ac.gain_flat_db`` (met, 1.25 dB at fast_hot)
    * - 16
      - A 35 MHz ripple on out at start-up.
      - minor
@@ -206,8 +213,8 @@ delay rows and were not kept, and they are not part of the cell.
    * - 18
      - vbi cannot reach the level the first cut needed at slow_cold.
      - serious
-     - Mi at M1's density puts vbi near vb: 0.921 V at slow_cold, 219 mV below vdd, with the reworked servo.
-     - servo bench with the reworked blocks (not in CI)
+     - Does not arise in the cell. Its servo drives the PMOS load's gate, and vbi is vb through a passive filter, with Mi at M1's density: vbi reads 0.932 V at slow_cold, 208 mV below vdd (an operating point of the ac bench's netlist, extracted core). The reworked servo on vbi, not in the cell, put it at 0.921 V.
+     - operating point of the ``ac`` bench at slow_cold (not a printed figure)
    * - 21
      - The bank's off switches load Mi's gate and push code 7 up at the slow corners.
      - serious
@@ -216,10 +223,78 @@ delay rows and were not kept, and they are not part of the cell.
    * - 23
      - The first servo had the wrong sign for vbi.
      - minor
-     - The reworked servo puts d on the output side of its pair, so a rise of d lowers vbi.
-     - servo bench
+     - The reworked servo puts d on the output side of its pair, so a rise of d lowers vbi. It is not in the cell, whose servo drives the PMOS load's gate, for which the first cut's sign is right.
+     - ``servo.phase_margin_deg`` of the cell's servo, 82.8 degrees worst (met)
    * - 24
      - Power had no margin at the top.
      - minor
-     - The all-pass core draws about 6 to 11 mA over the corners; the reworked bias and servo draw 0.9 to 1.2 mA together, over their 0.5 mA budget.
-     - ``tran.power_mw`` (chain unchanged)
+     - The all-pass core drew about 6 to 11 mA over the corners and the reworked bias and servo 0.9 to 1.2 mA together, over their 0.5 mA budget. Neither is in the cell, which draws 8.05 mW at tt.
+     - ``tran.power_mw`` (met)
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+Findings 25 to 30 came from running the landed cell whole on a clean clone and studying the core on
+a small-signal model with the kit's per-mS figures. Findings 31 to 35 came from reading the model,
+logic and flow work before it was built, and finding 36 from a run of the ac bench with an on-chip
+coupling capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - At 80 ps the gate-resistor inductor must be inductive from 0.5 GHz, which needs gm_i of about 8 times g1, while Q = 1/sqrt(3) allows at most about 13 fF per mS of g1 on t and the sink alone brings about 21 fF. The best corner-held point of a model search reached about 21% and 2.1 dB, with -14 to -16 dB of core gain.
+     - serious
+     - Delay flatness, the gain floor and input compression are marked out of reach in the locked limits, each with three recorded attempts (``doc/failures.rst``, ``doc/attempts/``). They stay binding and are printed unmet. The delay range is not marked, because an all-pass core's delay follows Rp.
+     - ``ac.delay_dev_pct``, ``ac.gain_min_db``, ``p1db.p1db_dbm`` at every corner (open, out of reach)
+   * - 26
+     - The 1 GHz delay runs from 58.9 to 116.5 ps over 30 fixed-seed samples at tt (sigma over mean 0.161), and sample 4 has 4.79 dB of gain ripple. The vb offset correlates only 0.18 with the delay.
+     - serious
+     - Not fixed in the cell. One threshold at a time moved by its own sigma at tt ranks the sink current's sources first: the constant-gm loop's 1 by 0.13 um device gives 56% of the delay variance, the 3 um mirror diode 18% and the loop's other device 15%, while M1, R1, Mi, the load and the servo's pair give under 1% together. A low sink current drives the cell toward peaking, which is the pattern of sample 4. A loop of four times the area halved its share on a copy of the bias block at no change in the ac figures at tt and slow_cold, but was not run on the wake, start-up and pd benches and is not in the cell. The next core attempt must bring the delay's sigma to about 3.4 ps.
+     - ``ac.gain_flat_db`` with 10 samples (open); ``ac.delay_1g_ps`` sigma over mean with 30 samples (stretch); ``doc/attempts/gain_flatness_mismatch_1.rst``
+   * - 27
+     - The review table named fixes that live in reworked blocks, not in the cell.
+     - minor
+     - Findings 13, 14 with 19 and 22, 15 with 20, 18, 23 and 24 now say whether the fix is in the cell, with the cell's own figure. The cases not fixed in the cell are the items ``vbi-decoupling`` and ``gm-regulation`` of ``signoff/pending``.
+     - this table; ``signoff/pending``
+   * - 28
+     - The first-cut core's delay rises below the band, to about 140 ps at 0.2 GHz and 500 ps at 0.1 GHz at tt, from vbi's filter and the resistive tank.
+     - minor
+     - Not fixed in the cell (finding 13). The cell reads 497 ps at 0.1 GHz and 139 ps at 0.2 GHz at tt, 421 to 559 ps and 139 to 150 ps over the corners. The datasheet will show it.
+     - ``ac`` bench data below the band; ``vbi-decoupling`` in ``signoff/pending``
+   * - 29, 31
+     - A model built on 2*g1*L cannot agree with this core, and even the KCL at d with only M1's gm leaves out about half the delay, because M1's Cgd acts through the near-cancelled numerator.
+     - serious
+     - The model applies KCL at t, d, Mi's gate and Ms's gate with every element measured, including M1's Cgs, Cgd and body transconductance, the capacitance between d and t, the Rp bank at every code and Ms's Miller path through its mirror gate, and then the follower's pole. The single-branch tank and the plain KCL at d were tried and failed (``doc/failures.rst``).
+     - ``model.delay_err_pct``: 0.71% at tt, 0.81% at slow_cold, 0.42% at fast_hot, 0.75% at slow_hot, worst of codes 0, 4 and 7 (met)
+   * - 32
+     - Block benches biased like tt at every corner would put the model's parameters 10 to 25% off.
+     - serious
+     - The model bench measures every element on the whole cell at each corner's own bias, with the next cell as the load, by AC current injected at in, t, d, Mi's gate and Ms's gate. Nothing is fitted to the cell's delay.
+     - ``model.delay_err_pct`` at every corner (met)
+   * - 33
+     - The kit's clock-gating cell draws about 1.3 uA at 100 MHz with its gate closed, against 1.06 uA to spare in sleep at fast_hot.
+     - serious
+     - Not yet built. The sequencer's clock gate is still a latch and an AND in RTL, and the pd figure does not include the sequencer's transistors.
+     - ``sequencer-supply`` and ``flow`` in ``signoff/pending``
+   * - 34
+     - ready rose about 161 ns after pd's fall, 37 ns before the tone settled at slow_cold.
+     - serious
+     - OUT_CYCLES was raised from 4 to 10, so ready rises about 221 ns after pd's fall. The wake bench prints the margin at every corner as a row of the project's own configuration, and the sequencer bench checks the model's output after ready with the settling times of tt and slow_cold. With the old counts the sequencer bench fails (0.92 dB at slow_cold).
+     - ``wake.ready_margin_ns``: 23.3 ns at slow_cold, 66.2 ns at tt (met); ``logic.failures`` 0 (met)
+   * - 35
+     - A model fault as first described is not caught, because the model bench re-measures the faulted cell.
+     - serious
+     - The circuit fault for the model is R1 drawn at half its length in the layout script. R1 falls from 225 to 131 ohm (the contacts do not shrink), gm1*R1 from 3.7 to 2.1, and the core's gain changes sign, so the tone delay reads 399 ps at tt and the model follows it to a negative group delay.
+     - the ``[[fault]]`` on ``function_tt``
+   * - 36
+     - The ideal 1 nF between the cell and the next cell is far larger than needed.
+     - minor
+     - The benches now join the cells through 14.7 pF of MIM (second review, case 6). Every row of the ac, wake and start-up benches holds at tt and slow_cold, the wake-up at slow_cold at exactly 200 ns.
+     - ``ac``, ``wake`` and ``startup`` benches at tt and slow_cold

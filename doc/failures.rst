@@ -291,3 +291,65 @@ in length, which puts code 7 at about 390 ohm and code 0 at about 150 ohm. Every
 again (0.68 ps at fast_hot), the ratio is 1.13 to 1.15, and the gain ripple at fast_hot fell from
 1.78 to 1.25 dB. A sweep of the units at 80%, 65%, 50% and 40% of their length at tt chose 50%,
 where the 1 GHz tone delay at fast_hot keeps 4 ps above its row.
+
+Model: the tank as one branch does not fit
+------------------------------------------
+
+The first model took the tank's admittance at t as G + sCp + 1/(Rs + sL), from its values at 1 and
+4 GHz. That gave physical values at codes 4 and 7, but at code 0 it gave G = -446 mS, Rs = 2.2 ohm
+and L = 4 pH, and fits from 1 to 1.5 or 2 GHz gave a negative L (model bench data at tt, extracted
+core). The admittance at t also holds Ms's Miller path: Ms's Cgd couples t to its mirror gate, which
+sits on the mirror diode (0.95 mS) and XCG (1.19 pF), and Ms's 20.9 mS acts on that node. This adds a
+series RC branch whose capacitance falls from 624 fF at 0.2 GHz to 343 fF at 1 GHz. Lumping t at 1 GHz
+without that node cost 5% of the core's delay. Mi's gate and Ms's gate are now nodes of the model,
+each measured at 1 GHz, and the core agrees within 0.5%.
+
+Model: M1's transconductance alone is 27% short
+-----------------------------------------------
+
+The plain form vd/vin = (Y1 - gm1*Y/(gm1 + Y))/(Y1 + Yd), with only M1's gm acting between in and t,
+gave the delay 27.9%, 27.1% and 26.6% short at codes 0, 4 and 7 (model bench data at tt, extracted
+core). With M1's Cgs, its body transconductance and the capacitance between d and t added, the error
+fell to -3.0%, -2.3% and -0.3%. Without Cgs alone it was -16%, and without the body transconductance
+alone -8.6%, so both are in the model.
+
+ready before the tone at the cold corner
+----------------------------------------
+
+With 4 cycles between out_en and ready, ready rose 161 ns after pd's fall in the wake bench at
+every corner, while the tone came within 0.5 dB only after 198 ns at slow_cold, so ready was
+36.7 ns early there (wake.ready_margin_ns, extracted core with the other blocks as schematics). The
+sequencer bench saw the same fault with the model at slow_cold's settling time, 0.92 dB off the
+settled amplitude after ready. OUT_CYCLES was raised to 10, which leaves the analog wake-up
+untouched and puts ready 200 ns after bias_en, later than any tone that meets the 200 ns wake-up
+row. The margin is now 23.3 ns at slow_cold and 66.2 ns at tt.
+
+Gain ripple spreads with the bias current
+-----------------------------------------
+
+The 1 GHz delay has a sigma of 7.1 ps over 29 of the 30 mismatch samples, and sample 4 reads
+116.5 ps with 4.79 dB of ripple (ac bench, tt, extracted core, 1 nF coupling). Single one-sigma
+threshold shifts show that the constant-gm loop's 1 um by 0.13 um device (10.8 mV of sigma), the
+3 um mirror diode XMR (6.2 mV) and the loop's second device give 89% of the variance, and all of
+them set the sink current Is. A low Is drives the cell toward peaking, where the loop device at
+-3 sigma alone reads 97.8 ps and 2.12 dB. A loop of four times the area, run on a copy of the bias
+block, halves the loop's share with no change in the ac figures at tt and slow_cold. It is not in
+the cell, and XMR is left for the next core attempt (gain ripple with mismatch, attempt 1).
+
+Gain ripple at the fast-device, slow-passive crossing
+-----------------------------------------------------
+
+With ff devices, wcs passives, 1.26 V and 105 C, the drawn core reads 1.56 dB of ripple against
+1.5 dB (ac bench, extracted core). The schematic core read 1.84 dB there. The cause was not
+analysed and the case is not mended.
+
+Model: the follower's single pole after the on-chip coupling
+------------------------------------------------------------
+
+With 1 nF between the cells the model agreed with the cell within 0.81% at every corner. With the
+14.7 pF of MIM that now joins the cells, the follower's response from d to out carries the lead of
+the coupling capacitor into the next cell's input besides its own pole, and its group delay at
+1 GHz is 2.9 ps, while the model's single pole, taken from the phase at 1 GHz, gives 6.4 ps. The
+model then reads 68.8 ps against 65.8 ps at code 4 and tt, 5.3% over (model bench, extracted
+core). The row holds, and the follower section is left as one pole until the coupling between
+cells is designed.
