@@ -347,7 +347,7 @@ Model: the follower's single pole after the on-chip coupling
 ------------------------------------------------------------
 
 With 1 nF between the cells the model agreed with the cell within 0.81% at every corner. With the
-14.7 pF of MIM that now joins the cells, the follower's response from d to out carries the lead of
+14.7 pF of MIM that now joins the cells, the follower's response from d to out carries the phase lead of
 the coupling capacitor into the next cell's input besides its own pole, and its group delay at
 1 GHz is 2.9 ps, while the model's single pole, taken from the phase at 1 GHz, gives 6.4 ps. The
 model then reads 68.8 ps against 65.8 ps at code 4 and tt, 5.3% over (model bench, extracted
