@@ -73,7 +73,7 @@ First review
      - serious
      - The model takes every element of the core's network, measured on the whole cell at each
        corner, and the follower's gain and pole (findings 29 to 32).
-     - ``model.delay_err_pct``: 0.81% worst, at slow_cold (met)
+     - ``model.delay_err_pct``: 0.88% worst, at slow_cold (met)
    * - 8
      - R1 and M1 alone give about 4.8 nV/rtHz against the 4 nV/rtHz stretch row.
      - minor
@@ -256,8 +256,8 @@ coupling capacitor.
    * - 26
      - The 1 GHz delay runs from 58.9 to 116.5 ps over 30 fixed-seed samples at tt (sigma over mean 0.161), and sample 4 has 4.79 dB of gain ripple. The vb offset correlates only 0.18 with the delay.
      - serious
-     - Not fixed in the cell. One threshold at a time moved by its own sigma at tt ranks the sink current's sources first: the constant-gm loop's 1 by 0.13 um device gives 56% of the delay variance, the 3 um mirror diode 18% and the loop's other device 15%, while M1, R1, Mi, the load and the servo's pair give under 1% together. A low sink current drives the cell toward peaking, which is the pattern of sample 4. A loop of four times the area halved its share on a copy of the bias block at no change in the ac figures at tt and slow_cold, but was not run on the wake, start-up and pd benches and is not in the cell. The next core attempt must bring the delay's sigma to about 3.4 ps.
-     - ``ac.gain_flat_db`` with 10 samples (open); ``ac.delay_1g_ps`` sigma over mean with 30 samples (stretch); ``doc/attempts/gain_flatness_mismatch_1.rst``
+     - Not fixed in the cell. One threshold at a time moved by its own sigma at tt ranks the sink current's sources first: the constant-gm loop's 1 by 0.13 um device gives 56% of the delay variance, the 3 um mirror diode 18% and the loop's other device 15%, while M1, R1, Mi, the load and the servo's pair give under 1% together. A low sink current drives the cell toward peaking, which is the pattern of sample 4. A loop of four times the area halved its share on a copy of the bias block at no change in the ac figures at tt and slow_cold, but was not run on the wake, start-up and pd benches and is not in the cell. The next core attempt must bring the delay's sigma to about 3.4 ps. With the 14.7 pF of on-chip coupling the 10 samples read at most 1.44 dB, so gain_flatness_mismatch is now met, while the delay's sigma over mean is still 0.138. The MIM instances take mismatch draws of their own, so the same seeds now draw other samples, and the pass is not evidence of a narrower spread.
+     - ``ac.gain_flat_db`` with 10 samples (met, 1.44 dB); ``ac.delay_1g_ps`` sigma over mean with 30 samples (stretch); ``doc/attempts/gain_flatness_mismatch_1.rst``
    * - 27
      - The review table named fixes that live in reworked blocks, not in the cell.
      - minor
@@ -271,12 +271,12 @@ coupling capacitor.
    * - 29, 31
      - A model built on 2*g1*L cannot agree with this core, and even the KCL at d with only M1's gm leaves out about half the delay, because M1's Cgd acts through the near-cancelled numerator.
      - serious
-     - The model applies KCL at t, d, Mi's gate and Ms's gate with every element measured, including M1's Cgs, Cgd and body transconductance, the capacitance between d and t, the Rp bank at every code and Ms's Miller path through its mirror gate, and then the follower's pole. The single-branch tank and the plain KCL at d were tried and failed (``doc/failures.rst``).
-     - ``model.delay_err_pct``: 0.71% at tt, 0.81% at slow_cold, 0.42% at fast_hot, 0.75% at slow_hot, worst of codes 0, 4 and 7 (met)
+     - The model applies KCL at t, d, Mi's gate and Ms's gate with every element measured, including M1's Cgs, Cgd and body transconductance, the capacitance between d and t, the Rp bank at every code and Ms's Miller path through its mirror gate, and then the follower's source, the coupling capacitor and the next cell's input as nodes of their own. The single-branch tank, the plain KCL at d and a follower of one pole were tried and failed (``doc/failures.rst``).
+     - ``model.delay_err_pct``: 0.79% at tt, 0.88% at slow_cold, 0.52% at fast_hot, 0.85% at slow_hot, worst of codes 0, 4 and 7 (met)
    * - 32
      - Block benches biased like tt at every corner would put the model's parameters 10 to 25% off.
      - serious
-     - The model bench measures every element on the whole cell at each corner's own bias, with the next cell as the load, by AC current injected at in, t, d, Mi's gate and Ms's gate. Nothing is fitted to the cell's delay.
+     - The model bench measures every element on the whole cell at each corner's own bias, with the next cell as the load, by AC current injected at in, t, d, Mi's gate, Ms's gate, out and the next cell's input. Nothing is fitted to the cell's delay.
      - ``model.delay_err_pct`` at every corner (met)
    * - 33
      - The kit's clock-gating cell draws about 1.3 uA at 100 MHz with its gate closed, against 1.06 uA to spare in sleep at fast_hot.

@@ -346,10 +346,11 @@ analysed and the case is not mended.
 Model: the follower's single pole after the on-chip coupling
 ------------------------------------------------------------
 
-With 1 nF between the cells the model agreed with the cell within 0.81% at every corner. With the
-14.7 pF of MIM that now joins the cells, the follower's response from d to out carries the phase lead of
-the coupling capacitor into the next cell's input besides its own pole, and its group delay at
-1 GHz is 2.9 ps, while the model's single pole, taken from the phase at 1 GHz, gives 6.4 ps. The
-model then reads 68.8 ps against 65.8 ps at code 4 and tt, 5.3% over (model bench, extracted
-core). The row holds, and the follower section is left as one pole until the coupling between
-cells is designed.
+With 1 nF between the cells the model agreed with the cell within 0.81% at every corner, with the
+follower written as one pole taken from the phase of out over d at 1 GHz. With the 14.7 pF of MIM
+that now joins the cells, the follower's response carries the phase lead of the coupling capacitor
+into the next cell's input besides its own pole. Its group delay at 1 GHz is 2.9 ps, while the
+single pole gave 6.4 ps, so the model read 5.3% long at tt and 8.8% at fast_hot (model bench,
+extracted core). The model now carries out and the next cell's input as nodes of its network, with
+the follower's transconductance, the coupling capacitor and the next cell's input admittance each
+measured by current injected at those nodes, and it agrees within 0.88% at every corner.

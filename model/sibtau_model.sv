@@ -18,9 +18,9 @@ module sibtau_model #(
     // STEP_NS, so a source that changes it at a step's own instant may be read one step late.
     localparam real STEP_NS = 0.002;
     localparam real STEP = STEP_NS * 1e-9;
-    localparam int NODES = 4;
-    localparam int T = 0, D = 1, GI = 2, IS = 3;
-    localparam int COUNT = 38;
+    localparam int NODES = 6;
+    localparam int T = 0, D = 1, GI = 2, IS = 3, OUT = 4, INL = 5;
+    localparam int COUNT = 45;
 
     // built-in set: tt, extracted core, typed in from the model bench's sibtau_model.params of
     // signoff sim signoff/sibtau.toml model --corner tt
@@ -29,13 +29,13 @@ module sibtau_model #(
     real gds1 = 1.150872e-03;
     real r1 = 2.249860e+02;
     real cgs1 = 8.656719e-14;
-    real cgd1 = 8.195512e-14;
+    real cgd1 = 8.195515e-14;
     real cds1 = 2.768174e-14;
     real csd1 = 1.674393e-14;
     real gt = 1.419510e-02;
     real ct = 2.424914e-13;
-    real gd = 2.455154e-03;
-    real cd = 1.428254e-13;
+    real gd = 2.465879e-03;
+    real cd = 1.861176e-13;
     real gmi = 1.099617e-02;
     real cgsi_t = 6.850371e-14;
     real cgsi_g = 7.474857e-14;
@@ -46,8 +46,15 @@ module sibtau_model #(
     real cr = 1.191479e-12;
     real rp [0:7] = '{1.533489e+02, 1.675187e+02, 1.846054e+02, 2.058030e+02, 2.324108e+02, 2.673824e+02, 3.146374e+02, 3.828161e+02};
     real cgi [0:7] = '{2.734769e-13, 2.627718e-13, 2.539143e-13, 2.469615e-13, 2.385546e-13, 2.353706e-13, 2.341980e-13, 2.349592e-13};
-    real follower_gain = 6.253080e-01;
-    real follower_tau = 4.755700e-12;
+    real gmf = 2.486488e-02;
+    real cgf_o = 4.411554e-14;
+    real cgf_d = 6.931492e-14;
+    real go = 3.362098e-02;
+    real co = 1.826847e-13;
+    real cc_o = 1.472230e-11;
+    real cc_i = 1.472230e-11;
+    real gl = 6.601579e-03;
+    real cl = 7.594818e-14;
 
     real in_g [0:NODES-1];
     real in_c [0:NODES-1];
@@ -55,9 +62,7 @@ module sibtau_model #(
     real input_sum [0:NODES-1];
     real input_difference [0:NODES-1];
     real v [0:NODES-1];
-    real follower = 0.0;
     real vin_last = 0.0;
-    real vd_last = 0.0;
     real woken_at = 0.0;
     logic [2:0] code_now = 3'bx;
 
@@ -114,8 +119,15 @@ module sibtau_model #(
             else if (name == "cgi5") cgi[5] = value;
             else if (name == "cgi6") cgi[6] = value;
             else if (name == "cgi7") cgi[7] = value;
-            else if (name == "follower_gain") follower_gain = value;
-            else if (name == "follower_tau") follower_tau = value;
+            else if (name == "gmf") gmf = value;
+            else if (name == "cgf_o") cgf_o = value;
+            else if (name == "cgf_d") cgf_d = value;
+            else if (name == "go") go = value;
+            else if (name == "co") co = value;
+            else if (name == "cc_o") cc_o = value;
+            else if (name == "cc_i") cc_i = value;
+            else if (name == "gl") gl = value;
+            else if (name == "cl") cl = value;
             else
                 $fatal(1, "sibtau_model: %s: unknown parameter '%s'", PARAMETERS, name);
         end
@@ -150,6 +162,7 @@ module sibtau_model #(
         // sum the currents leaving d
         g[D][T] = -(gm1 + gmb1 + gds1);    c[D][T] = -csd1;
         g[D][D] = 1.0 / r1 + gds1 + gd;    c[D][D] = cgd1 + cd;
+                                           c[D][OUT] = -cgf_d;
         in_g[D] = gm1 - 1.0 / r1;          in_c[D] = -cgd1;
 
         // sum the currents leaving Mi's gate, through the Rp bank to vbi
@@ -161,6 +174,17 @@ module sibtau_model #(
         c[IS][T] = -cgds_r;
         g[IS][IS] = gr;                    c[IS][IS] = cr;
         in_g[IS] = 0.0;                    in_c[IS] = 0.0;
+
+        // sum the currents leaving out, the follower's source
+        g[OUT][D] = -gmf;                  c[OUT][D] = -cgf_o;
+        g[OUT][OUT] = go;                  c[OUT][OUT] = co + cc_o;
+                                           c[OUT][INL] = -cc_o;
+        in_g[OUT] = 0.0;                   in_c[OUT] = 0.0;
+
+        // sum the currents leaving the next cell's input, through the coupling capacitor
+        c[INL][OUT] = -cc_i;
+        g[INL][INL] = gl;                  c[INL][INL] = cl + cc_i;
+        in_g[INL] = 0.0;                   in_c[INL] = 0.0;
 
         // invert C + G h/2 by Gauss-Jordan with partial pivoting
         for (int row = 0; row < NODES; row++)
@@ -212,18 +236,14 @@ module sibtau_model #(
         real next [0:NODES-1];
         sum = vin_now + vin_last;
         difference = vin_now - vin_last;
-        for (int row = 0; row < NODES; row++)
-            next[row] = step_matrix[row][T] * v[T] + step_matrix[row][D] * v[D]
-                        + step_matrix[row][GI] * v[GI] + step_matrix[row][IS] * v[IS]
-                        + input_sum[row] * sum + input_difference[row] * difference;
+        for (int row = 0; row < NODES; row++) begin
+            next[row] = input_sum[row] * sum + input_difference[row] * difference;
+            for (int column = 0; column < NODES; column++)
+                next[row] += step_matrix[row][column] * v[column];
+        end
         for (int row = 0; row < NODES; row++)
             v[row] = next[row];
         vin_last = vin_now;
-
-        // drive the follower's pole into the next cell
-        follower = ((follower_tau - STEP / 2.0) * follower
-                    + follower_gain * STEP / 2.0 * (v[D] + vd_last)) / (follower_tau + STEP / 2.0);
-        vd_last = v[D];
     endtask
 
     // scale the output after bias_en, 0.5 dB short of its end exactly SETTLE_NS later
@@ -253,7 +273,7 @@ module sibtau_model #(
             if (!$isunknown(code_now))
                 advance(vin);
             if (bias_en === 1'b1 && bank_en === 1'b1 && out_en === 1'b1)
-                vout = envelope($realtime - woken_at) * follower;
+                vout = envelope($realtime - woken_at) * v[OUT];
             else
                 vout = 0.0;
         end

@@ -118,7 +118,7 @@ puts "model.test: parameter files"
 
 test parameters-complete {a complete file reads every parameter} -body {
     dict size [::model::read_parameters [file join $cases model_complete.params]]
-} -result 38
+} -result 45
 
 test parameters-missing {a file without cgd1 fails} -body {
     ::model::read_parameters [file join $cases model_missing.params]
@@ -148,10 +148,15 @@ proc known_network {} {
     set gmi 11e-3; set cgsi_t 68e-15; set cgsi_g 75e-15
     set gms 21e-3; set cgds_t 57e-15; set cgds_r 47e-15; set gr 0.95e-3; set cr 1.2e-12
     set rp 232.0; set cgi 239e-15
-    set y(in,in) [list 0.02 [expr {$w * 400e-15}]]
-    foreach node {t d gi is} {
-        set y(in,$node) {0.0 0.0}
+    set gmf 25e-3; set cgf_o 44e-15; set cgf_d 69e-15; set go 34e-3; set co 183e-15
+    set cc 14.7e-12; set gl 6.6e-3; set cl 76e-15
+    set nodes {in t d gi is out inl}
+    foreach row $nodes {
+        foreach column $nodes {
+            set y($row,$column) {0.0 0.0}
+        }
     }
+    set y(in,in) [list 0.02 [expr {$w * 400e-15}]]
     set y(t,in) [list [expr {-$gm1}] [expr {-$w * $cgs1}]]
     set y(t,t) [list [expr {$gm1 + $gmb1 + $gds1 + $gt}] [expr {$w * ($cgs1 + $ct)}]]
     set y(t,d) [list [expr {-$gds1}] [expr {-$w * $cds1}]]
@@ -160,22 +165,20 @@ proc known_network {} {
     set y(d,in) [list [expr {$gm1 - 1.0 / $r1}] [expr {-$w * $cgd1}]]
     set y(d,t) [list [expr {-($gm1 + $gmb1 + $gds1)}] [expr {-$w * $csd1}]]
     set y(d,d) [list [expr {1.0 / $r1 + $gds1 + $gd}] [expr {$w * ($cgd1 + $cd)}]]
-    set y(d,gi) {0.0 0.0}
-    set y(d,is) {0.0 0.0}
-    set y(gi,in) {0.0 0.0}
+    set y(d,out) [list 0.0 [expr {-$w * $cgf_d}]]
+    set y(out,d) [list [expr {-$gmf}] [expr {-$w * $cgf_o}]]
+    set y(out,out) [list $go [expr {$w * ($co + $cc)}]]
+    set y(out,inl) [list 0.0 [expr {-$w * $cc}]]
+    set y(inl,out) [list 0.0 [expr {-$w * $cc}]]
+    set y(inl,inl) [list $gl [expr {$w * ($cl + $cc)}]]
     set y(gi,t) [list 0.0 [expr {-$w * $cgsi_g}]]
-    set y(gi,d) {0.0 0.0}
     set y(gi,gi) [list [expr {1.0 / $rp}] [expr {$w * $cgi}]]
-    set y(gi,is) {0.0 0.0}
-    set y(is,in) {0.0 0.0}
     set y(is,t) [list 0.0 [expr {-$w * $cgds_r}]]
-    set y(is,d) {0.0 0.0}
-    set y(is,gi) {0.0 0.0}
     set y(is,is) [list $gr [expr {$w * $cr}]]
     set matrix {}
-    foreach row {in t d gi is} {
+    foreach row $nodes {
         set line {}
-        foreach column {in t d gi is} {
+        foreach column $nodes {
             lappend line $y($row,$column)
         }
         lappend matrix $line
@@ -197,12 +200,12 @@ proc near {values expected {tolerance 1e-9}} {
 
 test network-known {the element values of a known network come back with their signs} -body {
     set matrix [known_network]
-    set follower [list [expr {0.625 / (1 + 0.03 * 0.03)}] [expr {-0.625 * 0.03 / (1 + 0.03 * 0.03)}]]
-    set values [::model::network_parameters $matrix [dict create 4 $matrix] $follower 1e9]
+    set values [::model::network_parameters $matrix [dict create 4 $matrix] 1e9]
     near $values {gm1 16e-3 gmb1 1.5e-3 gds1 1.2e-3 r1 225.0 cgs1 88e-15 cgd1 82e-15 cds1 28e-15
         csd1 17e-15 gt 14e-3 ct 240e-15 gd 2.5e-3 cd 143e-15 gmi 11e-3 cgsi_t 68e-15 cgsi_g 75e-15
         gms 21e-3 cgds_t 57e-15 cgds_r 47e-15 gr 0.95e-3 cr 1.2e-12 rp4 232.0 cgi4 239e-15
-        follower_gain 0.625 follower_tau 4.774648292756860e-12}
+        gmf 25e-3 cgf_o 44e-15 cgf_d 69e-15 go 34e-3 co 183e-15 cc_o 14.7e-12 cc_i 14.7e-12
+        gl 6.6e-3 cl 76e-15}
 } -result {}
 
 test invert-round-trip {a complex matrix times its inverse is the identity} -body {
@@ -245,7 +248,7 @@ proc run_model {parameters} {
 
 test model-missing {the model stops on a file without cgd1} -body {
     lassign [run_model [file join $cases model_missing.params]] status message
-    list $status [string match "*holds 37 parameters, the model needs 38*" $message]
+    list $status [string match "*holds 44 parameters, the model needs 45*" $message]
 } -result {1 1}
 
 cleanupTests

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval ::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pi [expr {acos(-1.0)}]
-    variable nodes {in t d gi is}
+    variable nodes {in t d gi is out inl}
     variable codes {0 1 2 3 4 5 6 7}
     variable compared {0 4 7}
 
@@ -22,8 +22,8 @@ namespace eval ::model {
         csd1 capacitance {t to d, as seen at d}
         gt conductance {rest of t with Mi's and Ms's gates held}
         ct capacitance {rest of t with Mi's and Ms's gates held}
-        gd conductance {rest of d: RL, the PMOS load, the follower}
-        cd capacitance {rest of d: RL, the PMOS load, the follower}
+        gd conductance {rest of d: RL, the PMOS load, the servo's sense}
+        cd capacitance {rest of d: RL, the PMOS load, the follower's gate, wiring}
         gmi conductance {Mi's transconductance}
         cgsi_t capacitance {Mi's gate to t, as seen at t}
         cgsi_g capacitance {t to Mi's gate, as seen at the gate}
@@ -32,8 +32,15 @@ namespace eval ::model {
         cgds_r capacitance {t to Ms's gate, as seen at the gate}
         gr conductance {Ms's gate: the mirror diode}
         cr capacitance {Ms's gate: XCG and the gates}
-        follower_gain gain {out over d at low frequency}
-        follower_tau time {the follower's pole into the next cell}
+        gmf conductance {the follower's transconductance, d to out}
+        cgf_o capacitance {d to out, as seen at out}
+        cgf_d capacitance {out to d, as seen at d}
+        go conductance {out: the follower's source, its sink and the keeper}
+        co capacitance {out besides the coupling capacitor}
+        cc_o capacitance {coupling capacitor, as seen at out}
+        cc_i capacitance {coupling capacitor, as seen at the next cell's input}
+        gl conductance {the next cell's input}
+        cl capacitance {the next cell's input besides the coupling capacitor}
     }
     foreach code $codes {
         lappend parameters rp$code resistance "Rp bank with its switches at code $code" \
@@ -45,8 +52,6 @@ namespace eval ::model {
         conductance {1e-7 1.0}
         resistance {1.0 1e6}
         capacitance {1e-17 1e-10}
-        gain {0.05 2.0}
-        time {1e-14 1e-9}
     }
 }
 
@@ -131,7 +136,7 @@ proc ::model::invert {matrix} {
 # Returns a dict from node name to the list of {re im} at each frequency, and the frequencies.
 proc ::model::injection_run {path} {
     set table [::measure::read_table $path]
-    set names {in v(in) t v(xdut.xcore.t) d v(xdut.d) gi v(xdut.xcore.gi) is v(xdut.is_ref) out v(out)}
+    set names {in v(in) t v(xdut.xcore.t) d v(xdut.d) gi v(xdut.xcore.gi) is v(xdut.is_ref) out v(out) inl v(inl)}
     set run [dict create frequency [::measure::column $table frequency]]
     dict for {node vector} $names {
         set values {}
@@ -179,9 +184,8 @@ proc ::model::admittance {runs frequency} {
 
 # Network parameters of the core
 #
-# shared is the admittance matrix at the main code, banks a dict from code to its matrix, and
-# follower the complex ratio out over d at the same frequency.
-proc ::model::network_parameters {shared banks follower frequency} {
+# shared is the admittance matrix at the main code, and banks a dict from code to its matrix.
+proc ::model::network_parameters {shared banks frequency} {
     variable nodes
     set omega [expr {2.0 * $::model::pi * $frequency}]
     foreach row $nodes {
@@ -219,11 +223,16 @@ proc ::model::network_parameters {shared banks follower frequency} {
     dict set p gr $g(is,is)
     dict set p cr $c(is,is)
 
-    # follower, one pole from its phase at the frequency
-    lassign $follower re im
-    set tau [expr {tan(-atan2($im, $re)) / $omega}]
-    dict set p follower_tau $tau
-    dict set p follower_gain [expr {hypot($re, $im) * hypot(1.0, $omega * $tau)}]
+    # follower into the coupling capacitor and the next cell
+    dict set p gmf [expr {-$g(out,d)}]
+    dict set p cgf_o [expr {-$c(out,d)}]
+    dict set p cgf_d [expr {-$c(d,out)}]
+    dict set p go $g(out,out)
+    dict set p cc_o [expr {-$c(out,inl)}]
+    dict set p co [expr {$c(out,out) - [dict get $p cc_o]}]
+    dict set p cc_i [expr {-$c(inl,out)}]
+    dict set p gl $g(inl,inl)
+    dict set p cl [expr {$c(inl,inl) - [dict get $p cc_i]}]
 
     # Rp bank at every code
     set index [lsearch $nodes gi]
@@ -454,9 +463,6 @@ proc ::model::main {} {
         # take every element but the bank's at code 4, the main code
         if {$code == 4} {
             set shared [dict get $banks $code]
-            set run [dict get $runs d]
-            set index [frequency_index [dict get $run frequency] 1e9]
-            set follower [cdiv [lindex [dict get $run out] $index] [lindex [dict get $run d] $index]]
         }
 
         # cell's own delay, out over in, with the current into in
@@ -477,7 +483,7 @@ proc ::model::main {} {
 
     # parameter file, read back as the model will read it
     set path [file join $folder sibtau_model.params]
-    write_parameters $path [network_parameters $shared $banks $follower 1e9] $corner
+    write_parameters $path [network_parameters $shared $banks 1e9] $corner
     set values [read_parameters $path]
     puts "model: [dict size $values] parameters in $path"
 

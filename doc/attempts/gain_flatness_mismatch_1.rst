@@ -288,3 +288,16 @@ next core attempt: a larger mirror diode at a lower ratio, or a nominal moved to
 the window. The four-fold loop has not been run on the mismatch samples, nor on the wake-up,
 start-up or power-down benches, whose start-up kick and sleep clamps now drive four times the gate
 area on vp and vn.
+
+After the coupling
+------------------
+
+Every run above used the ideal 1 nF between the cell and the next cell. The benches now join the
+cells through 14.7 pF of MIM, and with it the same fixed seeds give at most 1.44 dB of ripple over
+the 10 samples (tt sample 6), so the row is met, and a sigma over mean of 0.138 for the 1 GHz delay
+over the 30 samples (signoff run of the cell, extracted core). Note that the kit draws mismatch for
+every cap_cmim too, so the four MIM instances shift the draws that the same seeds give every other
+device. The new samples are therefore other samples, not the old ones with a new coupling, and the
+pass does not show that the coupling narrowed the spread. vb's offset from its replica, a DC figure
+that the coupling cannot move, now spans -17.1 to +22.0 mV against -20.8 to +13.2 mV, which shows the
+redraw. The ranking of the contributors was not repeated with the MIM.
