@@ -27,33 +27,43 @@ switches.
 The chain's figures come from one `signoff run signoff/sibtau.toml` over the four corners tt
 (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C), fast_hot (ff, 1.26 V, 105 C) and slow_hot (ss,
 1.14 V, 105 C), at code 4 unless stated. Every row simulates the drawn delay core as extracted
-(capacitance only) with the other blocks as schematics, which signoff labels a schematic run. The
-worst value is given with its corner, and the bench that made it names the figure.
+(capacitance only) with the other blocks as schematics, which signoff labels a schematic run, and
+the cell drives the next cell through 14.7 pF of MIM. The model's and the logic's rows come from
+the model in Icarus. The worst value is given with its corner, and the bench that made it names the
+figure.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 48.7% at slow_cold (38.0% at tt) | missed, open |
+| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 48.0% at slow_cold (36.6% at tt) | missed, out of reach |
 | delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.68 ps at fast_hot | met |
-| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.129 at slow_hot | missed, open |
-| longest delay (`codes.delay_max_ps`) | at most 95 ps | 87.6 ps at slow_hot | met |
-| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.25 dB at fast_hot | met |
-| gain floor (`ac.gain_min_db`) | at least -6 dB | -16.7 dB at slow_hot (-13.7 dB at tt) | missed, open |
-| input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.4 dBm at slow_cold (-7.4 dBm at tt) | missed at slow_cold, open |
-| step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.015 at fast_hot | met |
-| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 198 ns at slow_cold (155 ns at tt) | met |
-| power-down current at 105 C (`pd.idd_ua`) | at most 5 uA | 3.94 uA at fast_hot | met |
-| active power (`tran.power_mw`) | at most 20 mW at tt | 8.1 mW at tt | met |
-| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 65.7 ps at tt | met |
-| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 54.1 ps at fast_hot, 83.2 ps at slow_hot | met |
+| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.131 at slow_hot | missed, open |
+| longest delay (`codes.delay_max_ps`) | at most 95 ps | 86.2 ps at slow_hot | met |
+| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.29 dB at fast_hot | met |
+| gain floor (`ac.gain_min_db`) | at least -6 dB | -16.7 dB at slow_hot (-13.6 dB at tt) | missed, out of reach |
+| input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.4 dBm at slow_cold (-7.4 dBm at tt) | missed at slow_cold, out of reach |
+| step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.0087 at fast_hot | met |
+| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 200 ns at slow_cold (157 ns at tt) | met, with no margin |
+| ready after the tone has settled, a row of the project (`wake.ready_margin_ns`) | at least 0 ns | 21.3 ns at slow_cold (64.2 ns at tt) | met |
+| power-down current at 105 C (`pd.idd_ua`) | at most 5 uA | 4.17 uA at fast_hot | met |
+| active power (`tran.power_mw`) | at most 20 mW at tt | 8.05 mW at tt | met |
+| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 67.4 ps at tt | met |
+| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 56.2 ps at fast_hot, 84.5 ps at slow_hot | met |
 | servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 82.8 deg at tt | met |
-| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 51.6 ps at fast_hot, 90.5 ps at slow_cold | met |
-| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.79 ps | met |
-| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 4.79 dB, 1 of 10 samples | missed, open |
-| model against the cell (`model.delay_err_pct`) | at most 10% | not built | open |
-| sequencer bench, reset test, slack and routing | as locked | not built | open |
+| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 53.6 ps at fast_hot, 83.2 ps at slow_hot | met |
+| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.56 ps, sample 6 | met |
+| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.44 dB, sample 6 | met |
+| model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 0.88% at slow_cold (0.79% at tt) | met |
+| sequencer bench (`logic.failures`) | 0 | 0 | met |
+| sequencer reset test (`logic.reset_unknowns`) | 0 | 0 | met |
+| sequencer slack and routing (`flow`) | as locked | not built | open |
 | drawn core alone, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 51.9 ps at fast_hot, 77.2 ps at slow_hot (62.8 ps at tt), extracted | met |
 | input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 10.1 at tt, 15.5 at slow_hot | stretch, missed |
-| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.161 over 30 samples | stretch, missed |
+| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.138 over 30 samples | stretch, missed |
+
+The rows marked out of reach are marked so in the locked limits, each with three recorded attempts
+(`doc/failures.rst` and `doc/attempts/`), and are printed unmet. The kit draws mismatch for every
+cap_cmim, so the MIM between the cells changed the draws that the fixed seeds give, and the
+mismatch rows are other samples than before the MIM (`doc/attempts/gain_flatness_mismatch_1.rst`).
 
 The drawn core's row comes from `signoff run signoff/sibtau_core.toml`, which checks the delay core
 with its Rp bank (`sibtau_core`) on its own: zero DRC errors, an LVS match, and a capacitance-only
@@ -62,8 +72,35 @@ blocks. That configuration ends SIGNOFF PASS. An all-pass core was also drawn an
 where it missed the delay rows by a wider margin and the 1 GHz tone delay at tt
 (`doc/attempts/delay_and_gain_3.rst`), so the cell keeps the first-cut core.
 
+Four planted faults stand as `[[fault]]` entries, each a patch in `tests/faults/` that signoff
+applies to a copy: two bank bits crossed at the core's instance (caught by the monotonic row), R1
+drawn at half its length in the layout script (caught by the 1 GHz tone delay at tt), a ready one
+cycle early (caught by the sequencer bench), and a bank unit wired to the wrong gate in the layout
+(caught by LVS in the drawn core's configuration).
+
 Every open row stands in `signoff/pending` with its figure and cause, and the design failures
-behind them are in `doc/failures.rst`.
+behind them are in `doc/failures.rst`. The design review and what each finding changed are in
+`doc/design_review.rst`.
+
+## Model
+
+`model/sibtau_model.sv` is a timed real-number model of the cell for system simulations. It steps
+the core's small-signal network by the trapezoidal rule every 2 ps: KCL at the tank node t, at d, at
+Mi's gate and at Ms's gate, then the follower's source and the next cell's input behind the 14.7 pF
+coupling. Every element is measured by the model bench (`make bench BENCH=model CORNER=tt`) on the
+whole cell at that corner's own bias, by AC current injected at each node in turn, and the Rp bank
+at every code. Nothing is fitted to the cell's delay.
+
+| port or parameter | type | function |
+|---|---|---|
+| code[2:0] | input logic | bank code, takes effect at once |
+| bias_en, bank_en, out_en | input logic | the sequencer's enables; vout is 0 unless all three are high |
+| vin | input real | input signal about the bias point, in V, sampled every 2 ps |
+| vout | output real | output signal at `out`, in V |
+| PARAMETERS | string | parameter file written by the model bench; empty keeps the built-in tt set. Icarus 13 takes it only as a literal or a macro |
+| SETTLE_NS | real | wake-up settling after bias_en rises, to within 0.5 dB: about 134 ns at tt and 177 ns at slow_cold (wake bench) |
+
+The model is linear. It knows no compression, no DC levels and no noise.
 
 ## Layout
 
@@ -110,8 +147,10 @@ nets belongs to the devices themselves: the fingers' metal1 on t and d, and Mi's
 
 The analog part is the subcircuit `sibtau` in `spice/sibtau.spice`. The sequencer `sibtau_seq` in
 `rtl/sibtau_seq.sv` drives its pins bias_en, bank_en, b0 to b2 and out_en through the kit's
-standard-cell buffers. A source must reach `in` through a coupling capacitor of about 1 nF, and
-`out` must reach the next cell the same way.
+standard-cell buffers. After pd falls it asserts bias_en, then after 8 cycles loads the code and
+asserts bank_en, after 2 more asserts out_en, and raises ready 10 cycles later, about 221 ns after
+pd's fall at 100 MHz. A source must reach `in` through a coupling capacitor of about 1 nF. `out`
+reaches the next cell on chip through 14.7 pF of MIM (two 70 by 70 um cap_cmim).
 
 ## Use
 
@@ -136,6 +175,10 @@ of met and missed rows (or pass `CORNER=slow_cold`). It fails only where a bench
 
     make typical
 
+Run the sequencer's self-checking bench and its reset test in Icarus:
+
+    make logic
+
 Run the tests and the sign-off of every configuration in `signoff/`, ending with a line
 `N passed, N failed`:
 
@@ -148,9 +191,12 @@ Run the tests and the sign-off of every configuration in `signoff/`, ending with
 | `spice/` | one hand-written subcircuit for each block, and the top cell |
 | `layout/` | Magic Tcl script that draws the delay core with its Rp bank, and its KLayout steps |
 | `rtl/sibtau_seq.sv` | wake-up sequencer and code register |
-| `benches/` | ngspice benches, one for each row of the specification, and block benches |
+| `model/sibtau_model.sv` | timed real-number model of the cell |
+| `benches/` | ngspice benches, one for each row of the specification, block benches, the model bench's decks and tone testbench (`benches/model/`), and the sequencer's SystemVerilog testbench and reset test |
 | `tools/measure.tcl` | measurements that the benches' figures come from |
+| `tools/model.tcl` | the model bench: measures the network, writes the model's parameters, compares the model with the cell |
+| `tools/logic.tcl` | the logic bench: runs the sequencer's testbench and reset test and counts their failures |
 | `tools/figures.tcl` | prints a bench's figures from the data that its deck wrote |
-| `tests/` | tests of the measurements |
+| `tests/` | tests of the measurements and of the model and logic benches' own code, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (the cell, and the drawn core), the locked limits and the list of open items |
 | `doc/` | design review, design failures, the runs at the crossings of the ranges and the records of attempts at missed rows |
