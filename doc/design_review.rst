@@ -52,9 +52,9 @@ First review
      - ``in`` is held at vb by an always-on reference, asleep and awake. The drain servo keeps R1
        free of DC. ``out`` has a keeper. The wake bench takes its settled amplitude from a second
        chain held awake in the same run.
-     - ``servo.phase_margin_deg`` 82.8 to 90.7 degrees with the 1 nF bench
-       capacitors in place. ``wake.settle_ns`` 155 ns at tt, 198 ns at slow_cold (met).
-       ``startup.delay_ps`` 51.6 to 90.5 ps (met)
+     - ``servo.phase_margin_deg`` 82.8 to 90.7 degrees. ``wake.settle_ns`` 157 ns at tt and
+       200 ns at slow_cold, at the limit. ``startup.delay_ps`` 53.6 to 83.2 ps (met). Figures with
+       the 1 nF input capacitor and the 14.7 pF MIM to the next cell
    * - 5
      - Entering sleep with ``out`` clamped turned the follower hard on.
      - serious
@@ -194,7 +194,7 @@ not fixed in the cell is an item of ``signoff/pending``.
      - Wake-up waited for the servo to slew the load; Mi was off while the sink came up; the servo could not settle on 20 pF.
      - serious
      - In the cell, by other means. The reworked bias and servo (load preset, fixed branch with bias_en, about 0.88 mS on 27 pF) settled in 235 to 390 ns against 80 ns and are not in the cell. The cell's servo drives the PMOS load's gate, not vbi, so the 20 pF of finding 22 is not on its output, and its sink, RL and Mi's fixed branch all start with bank_en, so Mi conducts whenever Ms does. In the cell, a linear vb follower and a hold on its reference brought the wake-up at slow_cold from 453 to 316 ns. A load preset from a copy of the sink's mirror, the core started with the bank and a stronger bias start-up brought it to 273 ns, and a 3 um pass device for the follower's sink gate, in place of 1 um, brought it under the row. A wider device also speeds the wake-up but lets the start-up tone read the drift of vb after a supply ramp (``doc/failures.rst``).
-     - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain, 198 ns at slow_cold (met)
+     - servo wake block bench (not in CI); ``wake.settle_ns`` of the chain, 200 ns at slow_cold with the on-chip coupling (met, at the limit)
    * - 15, 20
      - gm1*R1 drifted by 15 to 25% over the corners.
      - serious
@@ -204,7 +204,7 @@ not fixed in the cell is an item of ``signoff/pending``.
      - A 35 MHz ripple on out at start-up.
      - minor
      - Traced to the vb generator, which oscillated after a supply ramp (563 mV peak to peak). The bias block now drives vb with a linear follower and a one-sided pull-up.
-     - ``startup.delay_ps``: 51.6 to 90.5 ps over the corners (met)
+     - ``startup.delay_ps``: 53.6 to 83.2 ps over the corners (met)
    * - 17
      - The sequencer's clock gate is a latch and an AND.
      - minor
@@ -287,7 +287,7 @@ coupling capacitor.
      - ready rose about 161 ns after pd's fall, 37 ns before the tone settled at slow_cold.
      - serious
      - OUT_CYCLES was raised from 4 to 10, so ready rises about 221 ns after pd's fall. The wake bench prints the margin at every corner as a row of the project's own configuration, and the sequencer bench checks the model's output after ready with the settling times of tt and slow_cold. With the old counts the sequencer bench fails (0.92 dB at slow_cold).
-     - ``wake.ready_margin_ns``: 23.3 ns at slow_cold, 66.2 ns at tt (met); ``logic.failures`` 0 (met)
+     - ``wake.ready_margin_ns``: 21.3 ns at slow_cold, 64.2 ns at tt, with the on-chip coupling (met); ``logic.failures`` 0 (met)
    * - 35
      - A model fault as first described is not caught, because the model bench re-measures the faulted cell.
      - serious
