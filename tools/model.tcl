@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable pi [expr {acos(-1.0)}]
     variable nodes {in t d gi is out inl}
     variable codes {0 1 2 3 4 5 6 7}
     variable compared {0 4 7}
@@ -187,7 +186,7 @@ proc ::model::admittance {runs frequency} {
 # shared is the admittance matrix at the main code, and banks a dict from code to its matrix.
 proc ::model::network_parameters {shared banks frequency} {
     variable nodes
-    set omega [expr {2.0 * $::model::pi * $frequency}]
+    set omega [expr {2.0 * $::measure::pi * $frequency}]
     foreach row $nodes {
         foreach column $nodes {
             lassign [lindex $shared [lsearch $nodes $row] [lsearch $nodes $column]] re im
@@ -313,11 +312,10 @@ proc ::model::read_parameters {path} {
 #
 # The samples must be evenly spaced and cover whole periods of the tone.
 proc ::model::tone_phasor {times values frequency} {
-    variable pi
     set re 0.0
     set im 0.0
     foreach t $times v $values {
-        set angle [expr {2.0 * $pi * $frequency * $t}]
+        set angle [expr {2.0 * $::measure::pi * $frequency * $t}]
         set re [expr {$re + $v * cos($angle)}]
         set im [expr {$im - $v * sin($angle)}]
     }
@@ -329,7 +327,6 @@ proc ::model::tone_phasor {times values frequency} {
 # The phase of out over in at each tone, differenced over the tones' spacing. The window must
 # hold whole periods of both tones, so that each correlation sees only its own tone.
 proc ::model::tone_group_delay {times inputs outputs low high} {
-    variable pi
     if {[llength $times] < 16 || [llength $times] != [llength $inputs] || [llength $times] != [llength $outputs]} {
         error "model: the tone data has [llength $times] samples, too few or unmatched"
     }
@@ -349,7 +346,7 @@ proc ::model::tone_group_delay {times inputs outputs low high} {
         lappend ratios [cdiv [tone_phasor $times $outputs $frequency] [tone_phasor $times $inputs $frequency]]
     }
     lassign [cdiv [lindex $ratios 1] [lindex $ratios 0]] re im
-    return [expr {-atan2($im, $re) / (2.0 * $pi * ($high - $low))}]
+    return [expr {-atan2($im, $re) / (2.0 * $::measure::pi * ($high - $low))}]
 }
 
 # Worst relative error over codes
