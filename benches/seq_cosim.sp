@@ -26,6 +26,8 @@ vc1 c1_src 0 pwl(0 0 600.3n 0 600.35n {vdd})
 rc1 c1_src c1 100
 vc2 c2_src 0 {vdd}
 rc2 c2_src c2 100
+vvb_ok vb_ok_src 0 {vdd}
+rvb_ok vb_ok_src vb_ok 100
 
 * pin loads
 cbias bias_en 0 20f
@@ -36,7 +38,7 @@ cb2 b2 0 20f
 cout out_en 0 20f
 cready ready 0 20f
 
-XSEQ clk rst_n pd c0 c1 c2 bias_en bank_en b0 b1 b2 out_en ready vdd 0 sibtau_seq_cosim
+XSEQ clk rst_n pd c0 c1 c2 vb_ok bias_en bank_en b0 b1 b2 out_en ready vdd 0 sibtau_seq_cosim
 
 .control
 set num_threads=1

@@ -1,13 +1,13 @@
 * Sibtau sequencer in co-simulation
 
-.subckt sibtau_seq_cosim clk rst_n pd c0 c1 c2 bias_en bank_en b0 b1 b2 out_en ready vdd vss
+.subckt sibtau_seq_cosim clk rst_n pd c0 c1 c2 vb_ok bias_en bank_en b0 b1 b2 out_en ready vdd vss
 
 * sample the pins
-AIN [clk rst_n pd c2 c1 c0] [dclk drst_n dpd dc2 dc1 dc0] seq_sample
+AIN [clk rst_n pd c2 c1 c0 vb_ok] [dclk drst_n dpd dc2 dc1 dc0 dvb_ok] seq_sample
 .model seq_sample adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * sequencer RTL under Icarus
-ASEQ [dclk drst_n dpd dc2 dc1 dc0] [dbias_en dbank_en db2 db1 db0 dout_en dready] seq_rtl
+ASEQ [dclk drst_n dpd dc2 dc1 dc0 dvb_ok] [dbias_en dbank_en db2 db1 db0 dout_en dready] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/sibtau_seq.vvp"]
 

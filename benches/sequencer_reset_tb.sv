@@ -12,6 +12,7 @@ module sequencer_reset_tb;
     logic       rst_n = 1'bx;
     logic       pd = 1'bx;
     logic [2:0] code = 3'bxxx;
+    logic       vb_ok = 1'bx;
     logic       bias_en;
     logic       bank_en;
     logic [2:0] bank;
@@ -23,7 +24,7 @@ module sequencer_reset_tb;
     bit   watching = 1'b0;
 
     sibtau_seq dut (
-        .clk(clk), .rst_n(rst_n), .pd(pd), .code(code),
+        .clk(clk), .rst_n(rst_n), .pd(pd), .code(code), .vb_ok(vb_ok),
         .bias_en(bias_en), .bank_en(bank_en), .bank(bank), .out_en(out_en), .ready(ready)
     );
 
@@ -62,6 +63,7 @@ module sequencer_reset_tb;
         #(PERIOD_NS * 3.4);
         pd = pd_level;
         code = 3'd5;
+        vb_ok = 1'b1;
         rst_n = 1'b0;
         watching = 1'b1;
         #0.001;

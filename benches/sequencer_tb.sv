@@ -30,6 +30,7 @@ module sequencer_tb #(
     logic       rst_n = 1'b0;
     logic       pd = 1'b1;
     logic [2:0] code = 3'd4;
+    logic       vb_ok = 1'b1;
     logic       bias_en;
     logic       bank_en;
     logic [2:0] bank;
@@ -48,7 +49,7 @@ module sequencer_tb #(
     real pulse_widths_ns[3]  = '{0.2, 4.0, 9.8};
 
     sibtau_seq dut (
-        .clk(clk), .rst_n(rst_n), .pd(pd), .code(code),
+        .clk(clk), .rst_n(rst_n), .pd(pd), .code(code), .vb_ok(vb_ok),
         .bias_en(bias_en), .bank_en(bank_en), .bank(bank), .out_en(out_en), .ready(ready)
     );
 
@@ -288,6 +289,41 @@ module sequencer_tb #(
             sleep(3);
             wake(value[2:0], $sformatf("wake at code %0d", value));
         end
+
+        // Hold vb_ok low through a wake-up
+        // ready must wait for it, then rise on the third edge after it: two synchroniser
+        // stages and the step out of OUTPUT. A later fall of vb_ok must not drop ready.
+        $display("sequencer_tb: ready waits for vb_ok");
+        sleep(3);
+        vb_ok = 1'b0;
+        code = 3'd4;
+        pd = 1'b0;
+        repeat (wake_edges + 20) @(posedge clk);
+        #0.001;
+        if (!out_en)
+            fail("out_en did not rise while vb_ok was low");
+        if (ready)
+            fail("ready rose while vb_ok was low");
+        #(PERIOD_NS * 0.4);
+        vb_ok = 1'b1;
+        begin
+            int ready_edge;
+            ready_edge = 0;
+            for (int edge_count = 1; edge_count <= 6 && ready_edge == 0; edge_count++) begin
+                @(posedge clk);
+                #0.001;
+                if (ready) ready_edge = edge_count;
+            end
+            if (ready_edge != SYNC_EDGES)
+                fail($sformatf("ready rose on edge %0d after vb_ok, not %0d", ready_edge, SYNC_EDGES));
+        end
+        #(PERIOD_NS * 0.2);
+        vb_ok = 1'b0;
+        repeat (5) @(posedge clk);
+        #0.001;
+        if (!ready)
+            fail("ready fell with vb_ok");
+        vb_ok = 1'b1;
 
         // Raise pd in every state
         $display("sequencer_tb: pd rising in every state");

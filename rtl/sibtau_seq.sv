@@ -13,6 +13,7 @@ module sibtau_seq #(
     input  logic       rst_n,
     input  logic       pd,
     input  logic [2:0] code,
+    input  logic       vb_ok,
     output logic       bias_en,
     output logic       bank_en,
     output logic [2:0] bank,
@@ -20,39 +21,65 @@ module sibtau_seq #(
     output logic       ready
 );
 
-    typedef enum logic [2:0] {ASLEEP, BIAS, BANK, OUTPUT, AWAKE} state_t;
+    // Code the state as a thermometer whose bits are the enables themselves, so that
+    // every output comes straight from a register and no register is spent twice
+    typedef enum logic [3:0] {
+        ASLEEP = 4'b0000,
+        BIAS   = 4'b0001,
+        BANK   = 4'b0011,
+        OUTPUT = 4'b0111,
+        AWAKE  = 4'b1111
+    } state_t;
 
-    localparam int COUNT_WIDTH = 8;
+    // Size the counter for the longest wait only, because every register leaks in sleep
+    localparam int LONGEST = (BIAS_CYCLES > BANK_CYCLES)
+                           ? ((BIAS_CYCLES > OUT_CYCLES) ? BIAS_CYCLES : OUT_CYCLES)
+                           : ((BANK_CYCLES > OUT_CYCLES) ? BANK_CYCLES : OUT_CYCLES);
+    localparam int COUNT_WIDTH = (LONGEST > 2) ? $clog2(LONGEST) : 1;
 
+    logic                   clock_hold;
+    logic                   pin_clk;
     logic                   gate_open;
     logic                   gated_clk;
     logic                   clear_n;
     logic                   wake_meta;
     logic                   wake;
+    logic                   level_meta;
+    logic                   level;
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
-    logic                   bias_on;
-    logic                   bank_on;
     logic [2:0]             bank_code;
-    logic                   out_on;
-    logic                   ready_flag;
 
-    // Gate the clock with a latch and an AND
-    // The enable comes straight from the pd pin, so its fall reopens the gate
-    // without a clock edge. A pd edge that meets the latch closing can give
-    // one runt pulse, which reaches only the wake synchroniser below. The
-    // clock also runs during reset, so the registers clear even if the reset
-    // edge came before the simulator started.
-    always_latch begin
-        if (!clk) gate_open = ~(pd & rst_n);
-    end
+    // Stop the clock at the pin in sleep
+    // Every clocked cell, the clock-gating cell too, sits behind this gate, so a
+    // sleeping cell draws no clock current. The gate holds the clock high, so
+    // pd's fall can only lower it and never adds a rising edge. pd's rise can
+    // add one, while clear_n already holds every register cleared.
+    assign clock_hold = pd & rst_n;
 
-    assign gated_clk = clk & gate_open;
+    sg13g2_or2_1 clock_stop (
+        .A(clk),
+        .B(clock_hold),
+        .X(pin_clk)
+    );
+
+    // Gate the state machine's clock
+    // The kit's clock-gating cell holds its enable in a latch that is open while
+    // the clock is low. It opens in reset, so that the registers clear even if
+    // the reset edge came before the simulator started, and from the first
+    // synchroniser stage on.
+    assign gate_open = wake_meta | ~clear_n;
+
+    sg13g2_lgcp_1 clock_gate (
+        .CLK(pin_clk),
+        .GATE(gate_open),
+        .GCLK(gated_clk)
+    );
 
     // Synchronise the wake request
     assign clear_n = rst_n & ~pd;
 
-    always_ff @(posedge gated_clk or negedge clear_n) begin
+    always_ff @(posedge pin_clk or negedge clear_n) begin
         if (!clear_n) begin
             wake_meta <= 1'b0;
             wake      <= 1'b0;
@@ -62,30 +89,44 @@ module sibtau_seq #(
         end
     end
 
+    // Synchronise vb's level detector
+    // vb_ok comes from the bias block's level detector, which rises once vb's
+    // pull-up has let go, with vb within about 30 mV of its replica. It is read
+    // only before ready rises, so a later dip does not drop ready.
+    always_ff @(posedge gated_clk or negedge clear_n) begin
+        if (!clear_n) begin
+            level_meta <= 1'b0;
+            level      <= 1'b0;
+        end else begin
+            level_meta <= vb_ok;
+            level      <= level_meta;
+        end
+    end
+
     // Step through the wake-up
     // The registers wait in their cleared values until wake rises, so the
     // asynchronous release of clear_n cannot upset them.
     always_ff @(posedge gated_clk or negedge clear_n) begin
-        if (!clear_n || !wake) begin
-            state      <= ASLEEP;
-            count      <= '0;
-            bias_on    <= 1'b0;
-            bank_on    <= 1'b0;
-            bank_code  <= 3'd0;
-            out_on     <= 1'b0;
-            ready_flag <= 1'b0;
+        // The synchronous clear repeats the asynchronous one as a branch of its
+        // own, because neither of the flow's front ends takes the two in one test.
+        if (!clear_n) begin
+            state     <= ASLEEP;
+            count     <= '0;
+            bank_code <= 3'd0;
+        end else if (!wake) begin
+            state     <= ASLEEP;
+            count     <= '0;
+            bank_code <= 3'd0;
         end else begin
             case (state)
                 ASLEEP: begin
-                    bias_on <= 1'b1;
-                    count   <= COUNT_WIDTH'(BIAS_CYCLES - 1);
-                    state   <= BIAS;
+                    count <= COUNT_WIDTH'(BIAS_CYCLES - 1);
+                    state <= BIAS;
                 end
 
                 BIAS: begin
                     if (count == 0) begin
                         bank_code <= code;
-                        bank_on   <= 1'b1;
                         count     <= COUNT_WIDTH'(BANK_CYCLES - 1);
                         state     <= BANK;
                     end else begin
@@ -96,7 +137,6 @@ module sibtau_seq #(
                 BANK: begin
                     bank_code <= code;
                     if (count == 0) begin
-                        out_on <= 1'b1;
                         count  <= COUNT_WIDTH'(OUT_CYCLES - 1);
                         state  <= OUTPUT;
                     end else begin
@@ -107,8 +147,9 @@ module sibtau_seq #(
                 OUTPUT: begin
                     bank_code <= code;
                     if (count == 0) begin
-                        ready_flag <= 1'b1;
-                        state      <= AWAKE;
+                        if (level) begin
+                            state <= AWAKE;
+                        end
                     end else begin
                         count <= count - 1'b1;
                     end
@@ -126,10 +167,10 @@ module sibtau_seq #(
     // clock, and holds the outputs at 0 during reset. The follower opens
     // within a nanosecond, long before the bias mirrors discharge, so out_en
     // still falls first in effect.
-    assign bias_en = bias_on & clear_n;
-    assign bank_en = bank_on & clear_n;
+    assign bias_en = state[0] & clear_n;
+    assign bank_en = state[1] & clear_n;
     assign bank    = bank_code & {3{clear_n}};
-    assign out_en  = out_on & clear_n;
-    assign ready   = ready_flag & clear_n;
+    assign out_en  = state[2] & clear_n;
+    assign ready   = state[3] & clear_n;
 
 endmodule

@@ -63,19 +63,23 @@ proc ::logic::main {} {
         set work [file join $root build logic bench]
     }
     file mkdir $work
-    set rtl [file join $root rtl sibtau_seq.sv]
+    set rtl [list [file join $root rtl sibtau_seq.sv] [file join $work kit_cells.v] [file join $work sg13g2_udp.v]]
     set model [file join $root model sibtau_model.sv]
+
+    # Take the kit's cell models that the RTL instantiates
+    run "taking the kit's cell models" [file join $work kit_cells.log] \
+        [info nameofexecutable] [file join $root tools kit_cells.tcl] [file join $work kit_cells.v]
 
     # Compile the bench with and without the models, and the reset test
     set tone [file join $work sequencer_tb_tone.vvp]
     set bench [file join $work sequencer_tb.vvp]
     set reset [file join $work sequencer_reset_tb.vvp]
     run "compiling sequencer_tb with the models" [file join $work compile_tone.log] \
-        iverilog -g2012 -o $tone [file join $root benches sequencer_tb.sv] $rtl $model
+        iverilog -g2012 -o $tone [file join $root benches sequencer_tb.sv] {*}$rtl $model
     run "compiling sequencer_tb" [file join $work compile_bench.log] \
-        iverilog -g2012 -P sequencer_tb.TONE=0 -o $bench [file join $root benches sequencer_tb.sv] $rtl $model
+        iverilog -g2012 -P sequencer_tb.TONE=0 -o $bench [file join $root benches sequencer_tb.sv] {*}$rtl $model
     run "compiling sequencer_reset_tb" [file join $work compile_reset.log] \
-        iverilog -g2012 -o $reset [file join $root benches sequencer_reset_tb.sv] $rtl
+        iverilog -g2012 -o $reset [file join $root benches sequencer_reset_tb.sv] {*}$rtl
 
     # Run the self-checking bench
     set outputs {}
