@@ -22,10 +22,14 @@ ven en_a 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 xbuf en en_a vbench 0 sg13g2_buf_2
 
 * device under test and the input network that loads vb
-xbias iref en vb vbr vbi is_ref if_ref isv_ref vdd 0 sibtau_bias
+xbias iref en vb vbr vbi is_ref if_ref isv_ref vb_ok vdd 0 sibtau_bias
 xinput in term vb 0 sibtau_input
 ccouple in src 1n
 rsource src 0 50
+
+* 2 mA pulled from the pin for 200 ns in a second run, to hold the pull-up on and vb_ok low
+.param dip=0
+idip in 0 pulse(0 {dip} 0.5u 1n 1n 200n 10u)
 
 * receivers, diode-connected as in the core, follower and servo
 vis is_ref is_load 0
@@ -43,7 +47,7 @@ op
 let loop_gm_r = @n.xbias.xna.nsg13_lv_nmos[gm]*v(xbias.rs)/@n.xbias.xnb.nsg13_lv_nmos[ids]
 echo "loop_gm_r = $&loop_gm_r"
 
-save vb vbr vbi i(vsupply) i(vis) i(vif) i(visv)
+save vb vbr vbi vb_ok i(vsupply) i(vis) i(vif) i(visv)
 
 * run awake, then asleep for 5 us
 echo bias: transient awake to 3 us then asleep to 8 us
@@ -57,6 +61,8 @@ meas tran isv_awake avg i(visv) from=2.5u to=3u
 meas tran idd_awake avg i(vsupply) from=2.5u to=3u
 meas tran idd_asleep avg i(vsupply) from=7u to=8u
 meas tran vb_asleep avg v(vb) from=7u to=8u
+meas tran vb_ok_awake avg v(vb_ok) from=2.5u to=3u
+meas tran vb_ok_asleep avg v(vb_ok) from=7u to=8u
 
 * report
 echo bias: results
@@ -74,5 +80,17 @@ echo "isv_ref_ua = $&isv_ref_ua"
 echo "idd_active_ua = $&idd_active_ua"
 echo "idd_sleep_ua = $&idd_sleep_ua"
 echo "vb_sleep_v = $&vb_asleep"
+echo "vb_ok_awake_v = $&vb_ok_awake"
+echo "vb_ok_asleep_v = $&vb_ok_asleep"
+
+* pull the pin down while awake
+echo bias: transient with the pin pulled down
+alterparam dip = 2m
+reset
+tran 2n 1u 0 10n
+meas tran vb_ok_before avg v(vb_ok) from=0.4u to=0.5u
+meas tran vb_ok_dip min v(vb_ok) from=0.55u to=0.7u
+echo "vb_ok_before_v = $&vb_ok_before"
+echo "vb_ok_dip_v = $&vb_ok_dip"
 .endc
 .end

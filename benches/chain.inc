@@ -21,4 +21,4 @@ cinput src in 1n
 * plate faces out, so that its substrate capacitance loads the follower and not the next cell.
 xcoutput_a inl out cap_cmim w=70u l=70u
 xcoutput_b inl out cap_cmim w=70u l=70u
-xload inl terml outl irefl vddl vddl 0 0 vddl vddl vddl 0 sibtau
+xload inl terml outl irefl vddl vddl 0 0 vddl vddl okl vddl 0 sibtau

@@ -19,7 +19,7 @@ bemf emf 0 v = sqrt(0.4*pow(10, v(level)/10))*sin(2*pi*2e9*time)
 .include chain.inc
 
 * cell under test, first of a line, so term is tied to in
-xdut in in out iref bias_en bank_en b0 b1 b2 out_en vdd 0 sibtau
+xdut in in out iref bias_en bank_en b0 b1 b2 out_en vb_ok vdd 0 sibtau
 .include static.inc
 
 .control

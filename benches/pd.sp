@@ -9,31 +9,46 @@ Sibtau power-down supply current
 vsupply vdd 0 {vdd}
 vemf emf 0 dc 0
 .include chain.inc
+.include sequencer_gates.inc
 
 * cell under test, first of a line, so term is tied to in
-xdut in in out iref bias_en bank_en b0 b1 b2 out_en vdd 0 sibtau
+xdut in in out iref bias_en bank_en b0 b1 b2 out_en vb_ok vdd 0 sibtau
 
-* enables fall together at the entry time, as the sequencer drops them on pd
+* sequencer netlist on the measured supply, clocked at the pin through 100 ohm
+* The entry run wakes the cell from reset and raises pd at 300 ns. The settled run starts
+* asleep, and its clock runs only during the reset.
 .param awake=1
-vbias_en bias_en_a 0 pwl(0 {vdd*awake} 100n {vdd*awake} 100.05n 0)
-vbank_en bank_en_a 0 pwl(0 {vdd*awake} 100n {vdd*awake} 100.05n 0)
-vout_en out_en_a 0 pwl(0 {vdd*awake} 100n {vdd*awake} 100.05n 0)
-vcode0 b0_a 0 0
-vcode1 b1_a 0 0
-vcode2 b2_a 0 {vdd}
-xbuf_bias bias_en bias_en_a vdd 0 sg13g2_buf_2
-xbuf_bank bank_en bank_en_a vdd 0 sg13g2_buf_2
-xbuf_out out_en out_en_a vdd 0 sg13g2_buf_2
-xbuf_b0 b0 b0_a vdd 0 sg13g2_buf_2
-xbuf_b1 b1 b1_a vdd 0 sg13g2_buf_2
-xbuf_b2 b2 b2_a vdd 0 sg13g2_buf_2
+vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+rclk clk_source clk 100
+vreset reset_source 0 pwl(0 0 2n 0 2.05n {vdd})
+rreset reset_source rst_n 100
+vpd pd_source 0 pwl(0 {vdd*(1-awake)} 300n {vdd*(1-awake)} 300.05n {vdd})
+rpd pd_source pd 100
+vcode2 c2 0 {vdd}
+vcode1 c1 0 0
+vcode0 c0 0 0
+xsequencer clk rst_n pd c0 c1 c2 vb_ok seq_bias_en seq_bank_en seq_b0 seq_b1 seq_b2 seq_out_en seq_ready vdd 0
++ sibtau_seq_gates
+
+* kit buffers onto the pins, as in the co-simulated sequencer
+xbuf_bias bias_en seq_bias_en vdd 0 sg13g2_buf_2
+xbuf_bank bank_en seq_bank_en vdd 0 sg13g2_buf_2
+xbuf_out out_en seq_out_en vdd 0 sg13g2_buf_2
+xbuf_b0 b0 seq_b0 vdd 0 sg13g2_buf_2
+xbuf_b1 b1 seq_b1 vdd 0 sg13g2_buf_2
+xbuf_b2 b2 seq_b2 vdd 0 sg13g2_buf_2
+xbuf_ready ready seq_ready vdd 0 sg13g2_buf_2
+cready ready 0 20f
 
 .control
 set num_threads=1
 
-* enter sleep from an active cell
-tran 100p 500n 0 1n
-meas tran idd_entry avg i(vsupply) from=400n to=500n
+* enter sleep from a cell that the sequencer has woken
+tran 100p 700n 0 1n
+meas tran wake_ready when v(ready)={vdd/2} rise=1
+let wake_ready_ns = wake_ready*1e9
+print wake_ready_ns
+meas tran idd_entry avg i(vsupply) from=600n to=700n
 let idd_entry_ua = -idd_entry*1e6
 print idd_entry_ua
 let idd_ua = idd_entry_ua

@@ -13,7 +13,7 @@ vemf emf 0 sin(0 63.2m 1G)
 .include chain.inc
 
 * cell under test, first of a line, so term is tied to in
-xdut in in out iref bias_en bank_en b0 b1 b2 out_en vdd 0 sibtau
+xdut in in out iref bias_en bank_en b0 b1 b2 out_en vb_ok vdd 0 sibtau
 
 * sequencer pins through 100 ohm with 50 ps edges, reset held until 150 ns, pd low
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
@@ -24,7 +24,7 @@ vpd pd 0 0
 vcode2 c2 0 {vdd}
 vcode1 c1 0 0
 vcode0 c0 0 0
-xsequencer clk rst_n pd c0 c1 c2 bias_en bank_en b0 b1 b2 out_en ready vdd 0 sibtau_seq_cosim
+xsequencer clk rst_n pd c0 c1 c2 vb_ok bias_en bank_en b0 b1 b2 out_en ready vdd 0 sibtau_seq_cosim
 
 .control
 set num_threads=1

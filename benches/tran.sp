@@ -12,7 +12,7 @@ vemf emf 0 sin(0 63.2m 1G)
 .include chain.inc
 
 * cell under test, first of a line, so term is tied to in
-xdut in in out iref bias_en bank_en b0 b1 b2 out_en vdd 0 sibtau
+xdut in in out iref bias_en bank_en b0 b1 b2 out_en vb_ok vdd 0 sibtau
 .include static.inc
 
 .control

@@ -13,7 +13,7 @@ vemf emf 0 sin(0 63.2m 1G)
 .include chain.inc
 
 * cell under test, first of a line, so term is tied to in
-xdut in in out iref bias_en bank_en b0 b1 b2 out_en vdd 0 sibtau
+xdut in in out iref bias_en bank_en b0 b1 b2 out_en vb_ok vdd 0 sibtau
 
 * sequencer pins through 100 ohm with 50 ps edges, pd high until 30 ns
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
@@ -25,7 +25,7 @@ rpd pd_source pd 100
 vcode2 c2 0 {vdd}
 vcode1 c1 0 0
 vcode0 c0 0 0
-xsequencer clk rst_n pd c0 c1 c2 bias_en bank_en b0 b1 b2 out_en ready vdd 0 sibtau_seq_cosim
+xsequencer clk rst_n pd c0 c1 c2 vb_ok bias_en bank_en b0 b1 b2 out_en ready vdd 0 sibtau_seq_cosim
 
 * settled reference, a second chain held awake from the start
 vsupply_ref vdd_ref 0 {vdd}
@@ -35,11 +35,11 @@ cinput_ref src_ref in_ref 1n
 iref_ref irefr_d 0 20u
 xiref_ref_diode irefr_d irefr_d vddr vddr sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 xiref_ref_out iref_ref irefr_d vdd_ref vdd_ref sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xref in_ref in_ref out_ref iref_ref vdd_ref vdd_ref 0 0 vdd_ref vdd_ref vdd_ref 0 sibtau
+xref in_ref in_ref out_ref iref_ref vdd_ref vdd_ref 0 0 vdd_ref vdd_ref ok_ref vdd_ref 0 sibtau
 xcoutput_ref_a inl_ref out_ref cap_cmim w=70u l=70u
 xcoutput_ref_b inl_ref out_ref cap_cmim w=70u l=70u
 xirefl_ref_out irefl_ref irefl_d vddl vddl sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
-xload_ref inl_ref terml_ref outl_ref irefl_ref vddl vddl 0 0 vddl vddl vddl 0 sibtau
+xload_ref inl_ref terml_ref outl_ref irefl_ref vddl vddl 0 0 vddl vddl okl_ref vddl 0 sibtau
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ xl5 s4 gate s5 vss sibtau_bias_ladder
 xl6 s5 gate vss vss sibtau_bias_ladder
 .ends sibtau_bias_divider
 
-.subckt sibtau_bias iref en vb vbr vbi is_ref if_ref isv_ref vdd vss
+.subckt sibtau_bias iref en vb vbr vbi is_ref if_ref isv_ref vb_ok vdd vss
 
 * enable inverter, two off devices in sleep
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
@@ -126,6 +126,19 @@ xcoff c en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=
 * limit-cycle against the follower.
 xpullsw pu enb vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=29p ad=29p ps=258u pd=258u
 xpull vb c pu vdd sg13_lv_pmos w=160u l=0.2u ng=40 as=27.8p ad=27.8p ps=206u pd=206u
+
+* level detector, released with the pull-up
+* One finger of the pull-up against a 2.5 uA sink reads the pull-up's own threshold at every
+* corner, so vb_ok rises once the pull-up carries less than about 100 uA. After a dip vb is then
+* about 25 to 30 mV under vbr. After a power-up asleep the pin starts near 0 V and the pull-up
+* charges the board's capacitor for several hundred ns.
+xsense sense c vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=0.7p ad=0.7p ps=8.7u pd=8.7u   ; one finger of xpull
+xsink sense ir vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 2.5 uA, an eighth of ir
+xsenseoff sense enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xokp1 okm sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xokp2 vb_ok enb okm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xokn1 vb_ok sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xokn2 vb_ok enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vbi filter, 2 kohm and 8 pF
 xrvbi vb vbi vss rppd w=1u l=7.6u b=0

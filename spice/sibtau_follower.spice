@@ -33,10 +33,12 @@ XMFT foot enf vss vss sg13_lv_nmos w=184u l=0.13u ng=46 ad=26.68p as=27.84p pd=1
 * turns it into a few mS of load. A larger value slows the wake-up from 100 uA.
 XCDEC gate vss cap_cmim w=45u l=45u
 
-* Keep the keeper near 0.1 uA at tt. It runs in weak inversion and draws
-* about ten times as much at fast_hot.
-XMK1 vdd vbr keep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
-XMK2 keep keep out vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
-XMK3 out out vss vss sg13_lv_nmos w=0.4u l=1u ng=1 as=0.12p ad=0.12p ps=1.38u pd=1.38u
+* Keep the keeper weak. It runs in weak inversion and draws about ten times as much
+* at fast_hot as at tt. out sits about 50 mV lower awake than asleep at fast_hot, so after
+* entry the keeper recharges the 14.7 pF to the next cell with its whole drive; at a quarter of
+* these lengths it drew 1.3 uA there 400 ns after entry.
+XMK1 vdd vbr keep vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
+XMK2 keep keep out vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
+XMK3 out out vss vss sg13_lv_nmos w=0.4u l=4u ng=1 as=0.12p ad=0.12p ps=1.38u pd=1.38u
 
 .ends
