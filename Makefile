@@ -1,20 +1,26 @@
 # Sibtau build and checks
 
+.DELETE_ON_ERROR:
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac codes step tran p1db wake pd startup noise servo
 CORNER ?= tt
 
-.PHONY: all rtl test check typical bench logic signoff clean
+.PHONY: all rtl test check typical powerup bench logic signoff clean
 
-all: rtl layout
+all: rtl layout flow
 
 # Compile the sequencer for ngspice's d_cosim
 rtl: build/rtl/sibtau_seq.vvp
 
-build/rtl/sibtau_seq.vvp: rtl/sibtau_seq.sv
+build/rtl/sibtau_seq.vvp: rtl/sibtau_seq.sv build/rtl/kit_cells.v
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^ build/rtl/sg13g2_udp.v
+
+# Take the models of the kit's cells that the RTL instantiates
+build/rtl/kit_cells.v: tools/kit_cells.tcl
+	tclsh tools/kit_cells.tcl $@
 
 test: all
 	tclsh tests/all.tcl
@@ -26,6 +32,10 @@ check: all
 # Run the whole chain at one corner and print its figures
 typical: all
 	tclsh tools/typical.tcl $(CORNER) $(BENCHES)
+
+# Wake from a power-up asleep at every corner, about an hour of one core each
+powerup: all
+	signoff sim -j 4 --out build/powerup benches/powerup.toml powerup --corner tt,slow_cold,fast_hot,slow_hot --samples 0
 
 bench: all
 	signoff sim signoff/sibtau.toml $(BENCH) --corner $(CORNER)
@@ -56,3 +66,18 @@ picture: doc/layout.png
 
 doc/layout.png: build/gds/sibtau_core.gds layout/picture.py
 	klayout -b -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=800
+
+# Draw the datasheet's plots from the last sign-off run
+.PHONY: plots datasheet
+plots:
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh tools/plots.tcl build/signoff/sibtau
+
+# Write the datasheet's table of rows from the last sign-off runs
+datasheet:
+	tclsh tools/datasheet.tcl build/signoff/sibtau/report.json build/signoff/sibtau_core/report.json doc/datasheet_rows.rst
+
+# Take the sequencer through the kit's OpenROAD flow, time it and write its transistor netlist
+.PHONY: flow
+flow:
+	tclsh tools/flow.tcl

@@ -116,19 +116,21 @@ Second review
      - The running 100 MHz clock of the sequencer alone exceeds the 5 uA sleep current, and the
        benches co-simulate the logic, which draws no supply current.
      - serious
-     - The sequencer gates its own clock once asleep and reopens it from pd's fall without a
-       clock edge. The pd figure does not yet include the sequencer's transistor netlist, so the
-       case stays open in ``signoff/pending``.
-     - ``pd.idd_ua`` (pending for the logic's share)
+     - The kit's OR gate at the clk pin, held by pd, stops the clock ahead of every register and of
+       the kit's clock-gating cell. The pd bench runs the routed sequencer at transistor level on
+       the measured supply, clocked at the pin. Its 108 cells leak 1.32 uA at fast_hot, and the
+       keeper on out was weakened to make room (``doc/sleep_budget.rst``).
+     - ``pd.idd_ua``: 4.52 uA at fast_hot with the sequencer's netlist (met)
    * - 3
      - A cell powered up asleep cannot pass signal for about 200 us, since the reference charges
        the input capacitor with microamps, yet ready rises.
      - serious
-     - vb is driven by a linear follower with a strong one-sided pull-up that acts more than
-       20 mV below vbr, so ``in`` reaches its level within about 1 us of power-up awake.
-       ready is not yet tied to the reference, and no wake run starts from a power-up asleep, so
-       the case stays open in ``signoff/pending``.
-     - bias block runs; ``startup`` bench (pending for the asleep power-up)
+     - At wake-up vb's strong one-sided pull-up charges ``in`` from near 0 V within a few hundred
+       ns. ready waits for vb_ok, which one finger of the pull-up against a 2.5 uA sink raises once
+       the pull-up has let go, through a two-flop synchroniser. A wake-up after 10 us asleep from a
+       supply ramp settles in 220 to 364 ns, and ready follows 157 ns later at the least.
+     - ``make powerup``, recorded in ``doc/powerup.rst`` at every corner; ``bias`` bench prints
+       vb_ok awake, asleep and with the pin pulled down
    * - 4
      - The wake and pd benches end sleep before the cell reaches its sleeping state.
      - serious
@@ -208,8 +210,12 @@ not fixed in the cell is an item of ``signoff/pending``.
    * - 17
      - The sequencer's clock gate is a latch and an AND.
      - minor
-     - To be mapped to the kit's clock-gating cell in the stock OpenROAD flow.
-     - ``flow.setup_slack_ns``, ``flow.hold_slack_ns`` (not built)
+     - The gate is the kit's sg13g2_lgcp_1, instantiated in the RTL so that synthesis keeps it,
+       behind the kit's OR gate that stops the clock at the pin in sleep. The RTL benches compile
+       the kit's own models of both cells. The stock OpenROAD flow times the routed block at its
+       slow and fast Liberty corners with a 5% derate.
+     - ``flow.setup_slack_ns`` 6.31 ns (slow), ``flow.hold_slack_ns`` 0.072 ns (fast),
+       ``flow.route_violations`` 0 (met)
    * - 18
      - vbi cannot reach the level the first cut needed at slow_cold.
      - serious
@@ -281,8 +287,8 @@ coupling capacitor.
    * - 33
      - The kit's clock-gating cell draws about 1.3 uA at 100 MHz with its gate closed, against 1.06 uA to spare in sleep at fast_hot.
      - serious
-     - Not yet built. The sequencer's clock gate is still a latch and an AND in RTL, and the pd figure does not include the sequencer's transistors.
-     - ``sequencer-supply`` and ``flow`` in ``signoff/pending``
+     - Measured first: clocked alone with its gate closed it added 1.35 uA at fast_hot, and 0.07 uA behind the OR gate that now stops the clock at the pin. The routed sequencer then leaked 2.19 uA, so it was cut to 15 registers and the keeper was weakened. The sleep budget is in ``doc/sleep_budget.rst``.
+     - ``pd.idd_ua`` at every corner with the sequencer's netlist: 4.52 uA at fast_hot (met)
    * - 34
      - ready rose about 161 ns after pd's fall, 37 ns before the tone settled at slow_cold.
      - serious

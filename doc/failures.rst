@@ -354,3 +354,44 @@ single pole gave 6.4 ps, so the model read 5.3% long at tt and 8.8% at fast_hot 
 extracted core). The model now carries out and the next cell's input as nodes of its network, with
 the follower's transconductance, the coupling capacitor and the next cell's input admittance each
 measured by current injected at those nodes, and it agrees within 0.88% at every corner.
+
+Clock stop at the pin: an AND gate adds an edge
+-----------------------------------------------
+
+The first clock stop was the kit's AND gate, with pd holding it closed. When pd fell while the
+clock was high, the gate's output rose at once, and the wake synchroniser took that edge as its
+first. bias_en and every later step came one cycle early in 28 checks of the logic bench. The stop
+is now the kit's OR gate, which holds the clock high in sleep, so pd's fall can only lower it. pd's
+rise can add an edge, while clear_n already holds every register cleared.
+
+Sequencer netlist over the sleep current
+----------------------------------------
+
+With the routed sequencer on the measured supply, the pd bench read 6.29 uA at fast_hot against the
+5 uA row (4.93 uA settled). Run on its own supply, the sequencer's 158 cells leaked 2.19 uA there.
+The flow had buffered every port, built the clock tree from sg13g2_buf_4 and kept an 8-bit counter
+and four output registers beside a 3-bit state. The ports are now left unbuffered, the tree uses
+sg13g2_buf_2 in place of sg13g2_buf_4, the counter has 4 bits, and the state is a thermometer whose
+bits are the enables, which leaves 108 cells with 15 registers and 1.32 uA. The entry figure also
+held 1.4 uA above the settled one 300 to 400 ns after entry, mostly the keeper on out recharging the
+14.7 pF to the next cell with its whole drive (1.46 uA in the keeper against 0.59 uA settled, with
+its pull-up 0.52 um long). Its pull-up device is now 4 um long, and the pd bench reads 4.52 uA at
+fast_hot (pd bench, extracted core, sequencer netlist at transistor level).
+
+Power-up asleep: the input stays discharged
+-------------------------------------------
+
+After a supply ramp with pd high, ``in`` was at 18 mV after 10 us at fast_hot and 3 mV at
+slow_hot (the pd bench's deck at 105 C with the supply ramped, by hand), because the sleeping reference
+charges the 1 nF input capacitor with about 0.7 uA. ready, a plain count, would rise about 221 ns
+after pd's fall while the pin was still far below vb. The bias block now gives vb_ok, read from one
+finger of vb's pull-up against a 2.5 uA sink, and ready waits for it through a two-flop
+synchroniser. At wake-up the pull-up charges the pin in a few hundred ns.
+
+Flow: the last step never ended
+-------------------------------
+
+The first flow run hung for about 11 minutes in its final step while it saved the layout pictures,
+on a dummy load cell that the clock tree builder had added with its output open. The tree is now
+built without dummy loads. Neither of the flow's front ends took ``if (!clear_n || !wake)`` inside
+a register block with an asynchronous clear, so the synchronous clear is now its own branch.

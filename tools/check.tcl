@@ -59,5 +59,23 @@ foreach config [lsort [glob signoff/*.toml]] {
     }
 }
 
+# Hold the datasheet's table to this run's reports
+# The table is committed, so a figure that moves must be written again with make datasheet.
+puts "check: datasheet table against this run's reports"
+file mkdir build/check
+lassign [run [info nameofexecutable] tools/datasheet.tcl build/signoff/sibtau/report.json \
+             build/signoff/sibtau_core/report.json build/check/datasheet_rows.rst] status lines
+if {$status ne "ok"} {
+    puts "check: the datasheet's table could not be written from the reports"
+    incr failed
+} elseif {[catch {exec cmp build/check/datasheet_rows.rst doc/datasheet_rows.rst} message]} {
+    puts "check: doc/datasheet_rows.rst differs from this run's reports, run make datasheet"
+    catch {exec diff build/check/datasheet_rows.rst doc/datasheet_rows.rst} difference
+    puts $difference
+    incr failed
+} else {
+    incr passed
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -29,41 +29,47 @@ The chain's figures come from one `signoff run signoff/sibtau.toml` over the fou
 1.14 V, 105 C), at code 4 unless stated. Every row simulates the drawn delay core as extracted
 (capacitance only) with the other blocks as schematics, which signoff labels a schematic run, and
 the cell drives the next cell through 14.7 pF of MIM. The model's and the logic's rows come from
-the model in Icarus. The worst value is given with its corner, and the bench that made it names the
-figure.
+the model in Icarus, and the sequencer's slack and routing from the kit's stock OpenROAD flow. The
+worst value is given with its corner, and the bench that made it names the figure. The same figures
+stand in the datasheet (`doc/datasheet.rst`), whose table of rows `tools/check.tcl` holds to each
+sign-off run's own report.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 48.0% at slow_cold (36.6% at tt) | missed, out of reach |
+| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 47.9% at slow_cold (36.5% at tt) | missed, out of reach |
 | delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.68 ps at fast_hot | met |
 | delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.131 at slow_hot | missed, open |
-| longest delay (`codes.delay_max_ps`) | at most 95 ps | 86.2 ps at slow_hot | met |
+| longest delay (`codes.delay_max_ps`) | at most 95 ps | 86.4 ps at slow_hot | met |
 | gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.29 dB at fast_hot | met |
 | gain floor (`ac.gain_min_db`) | at least -6 dB | -16.7 dB at slow_hot (-13.6 dB at tt) | missed, out of reach |
 | input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.4 dBm at slow_cold (-7.4 dBm at tt) | missed at slow_cold, out of reach |
 | step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.0087 at fast_hot | met |
 | wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 200 ns at slow_cold (157 ns at tt) | met, with no margin |
 | ready after the tone has settled, a row of the project (`wake.ready_margin_ns`) | at least 0 ns | 21.3 ns at slow_cold (64.2 ns at tt) | met |
-| power-down current at 105 C (`pd.idd_ua`) | at most 5 uA | 4.17 uA at fast_hot | met |
+| power-down current at 105 C, with the sequencer's routed netlist (`pd.idd_ua`) | at most 5 uA | 4.52 uA at fast_hot | met |
 | active power (`tran.power_mw`) | at most 20 mW at tt | 8.05 mW at tt | met |
-| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 67.4 ps at tt | met |
-| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 56.2 ps at fast_hot, 84.5 ps at slow_hot | met |
+| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 67.5 ps at tt | met |
+| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 56.4 ps at fast_hot, 84.6 ps at slow_hot | met |
 | servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 82.8 deg at tt | met |
-| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 53.6 ps at fast_hot, 83.2 ps at slow_hot | met |
-| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.56 ps, sample 6 | met |
-| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.44 dB, sample 6 | met |
+| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 53.8 ps at fast_hot, 83.4 ps at slow_hot | met |
+| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.63 ps, sample 1 | met |
+| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.46 dB, sample 1 | met |
 | model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 0.88% at slow_cold (0.79% at tt) | met |
 | sequencer bench (`logic.failures`) | 0 | 0 | met |
 | sequencer reset test (`logic.reset_unknowns`) | 0 | 0 | met |
-| sequencer slack and routing (`flow`) | as locked | not built | open |
+| sequencer setup slack, slow and fast, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 6.31 ns | met |
+| sequencer hold slack, slow and fast, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.072 ns | met |
+| sequencer detailed-route violations (`flow.route_violations`) | 0 | 0 | met |
 | drawn core alone, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 51.9 ps at fast_hot, 77.2 ps at slow_hot (62.8 ps at tt), extracted | met |
 | input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 10.1 at tt, 15.5 at slow_hot | stretch, missed |
-| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.138 over 30 samples | stretch, missed |
+| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.175 over 30 samples | stretch, missed |
 
 The rows marked out of reach are marked so in the locked limits, each with three recorded attempts
 (`doc/failures.rst` and `doc/attempts/`), and are printed unmet. The kit draws mismatch for every
 cap_cmim, so the MIM between the cells changed the draws that the fixed seeds give, and the
 mismatch rows are other samples than before the MIM (`doc/attempts/gain_flatness_mismatch_1.rst`).
+The level detector in the bias block and the lengthened keeper changed the draws again, so the
+mismatch figures above come from other samples than those of the attempt's record.
 
 The drawn core's row comes from `signoff run signoff/sibtau_core.toml`, which checks the delay core
 with its Rp bank (`sibtau_core`) on its own: zero DRC errors, an LVS match, and a capacitance-only
@@ -142,20 +148,24 @@ nets belongs to the devices themselves: the fingers' metal1 on t and d, and Mi's
 | code[2:0] | digital in | 0 or vdd | delay code, 0 shortest, 7 longest |
 | pd | digital in | high sleeps | power-down request |
 | clk, rst_n | digital in | | sequencer clock (100 MHz) and asynchronous reset |
-| ready | digital out | | high once the wake-up sequence has ended |
+| ready | digital out | | high once the wake-up sequence has ended and vb is at its level |
 | vdd, vss | supply | 1.14 to 1.26 V | |
 
 The analog part is the subcircuit `sibtau` in `spice/sibtau.spice`. The sequencer `sibtau_seq` in
 `rtl/sibtau_seq.sv` drives its pins bias_en, bank_en, b0 to b2 and out_en through the kit's
-standard-cell buffers. After pd falls it asserts bias_en, then after 8 cycles loads the code and
-asserts bank_en, after 2 more asserts out_en, and raises ready 10 cycles later, about 221 ns after
-pd's fall at 100 MHz. A source must reach `in` through a coupling capacitor of about 1 nF. `out`
-reaches the next cell on chip through 14.7 pF of MIM (two 70 by 70 um cap_cmim).
+standard-cell buffers, and reads vb_ok, the bias block's level detector. After pd falls it asserts
+bias_en, then after 8 cycles loads the code and asserts bank_en, after 2 more asserts out_en, and
+raises ready 10 cycles later, about 221 ns after pd's fall at 100 MHz, or later if vb_ok has not
+yet risen. The kit's OR gate at the clk pin stops the clock in sleep ahead of every register and of
+the kit's clock-gating cell sg13g2_lgcp_1. A source must reach `in` through a coupling capacitor of
+about 1 nF. `out` reaches the next cell on chip through 14.7 pF of MIM (two 70 by 70 um
+cap_cmim). `doc/datasheet.rst` describes the cell for its users.
 
 ## Use
 
 You need the tools of the IHP SG13G2 flow on PATH (ngspice 45 with the kit's OSDI models, Icarus
-Verilog 13, Magic 8.3, KLayout 0.30, Tcl 8.6) and the `signoff` command, which is the project's sign-off. Its last line
+Verilog 13, Magic 8.3, KLayout 0.30, Yosys and OpenROAD with the stock flow in $FLOW_HOME, Tcl 8.6 with
+tcllib) and the `signoff` command, which is the project's sign-off. Its last line
 says what a run achieved, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`, each with its reason and, for a missed figure, its best
 value.
@@ -171,13 +181,33 @@ Build the drawn core's GDS from its Magic script (part of `make`), and redraw it
     make picture
 
 Run the whole chain at the typical corner and print every bench's figures with a closing summary
-of met and missed rows (or pass `CORNER=slow_cold`). It fails only where a bench could not run:
+of met and missed rows (or pass `CORNER=slow_cold`). The benches run side by side, one ngspice of
+one thread on each core (or `JOBS=N`), so the chain takes about as long as the wake bench, about
+ten minutes. Each bench's figures are printed as it ends, and the summary last. It fails only where
+a bench could not run:
 
     make typical
 
 Run the sequencer's self-checking bench and its reset test in Icarus:
 
     make logic
+
+Take the sequencer through the kit's stock OpenROAD flow, time it at the slow and fast corners
+and write its transistor netlist `build/flow/sequencer_gates.inc` (part of `make`; the pd bench
+simulates the committed copy in `benches/`, and sign-off checks that the two are equal):
+
+    make flow
+
+Run a wake-up after a power-up asleep at every corner, about an hour of one core each, recorded in
+`doc/powerup.rst`:
+
+    make powerup
+
+Redraw the datasheet's plots and its table of rows from the last sign-off runs (`make plots`
+installs gnuplot if it is missing):
+
+    make plots
+    make datasheet
 
 Run the tests and the sign-off of every configuration in `signoff/`, ending with a line
 `N passed, N failed`:
@@ -191,12 +221,17 @@ Run the tests and the sign-off of every configuration in `signoff/`, ending with
 | `spice/` | one hand-written subcircuit for each block, and the top cell |
 | `layout/` | Magic Tcl script that draws the delay core with its Rp bank, and its KLayout steps |
 | `rtl/sibtau_seq.sv` | wake-up sequencer and code register |
+| `flow/` | the sequencer's configuration, constraints and hooks for the kit's OpenROAD flow |
 | `model/sibtau_model.sv` | timed real-number model of the cell |
 | `benches/` | ngspice benches, one for each row of the specification, block benches, the model bench's decks and tone testbench (`benches/model/`), and the sequencer's SystemVerilog testbench and reset test |
 | `tools/measure.tcl` | measurements that the benches' figures come from |
 | `tools/model.tcl` | the model bench: measures the network, writes the model's parameters, compares the model with the cell |
 | `tools/logic.tcl` | the logic bench: runs the sequencer's testbench and reset test and counts their failures |
+| `tools/flow.tcl` | the flow bench: runs the flow, times the routed sequencer one corner at a time and writes its transistor netlist |
+| `tools/kit_cells.tcl` | takes the kit's models of the cells that the RTL instantiates |
+| `tools/typical.tcl` | runs the chain's benches side by side at one corner |
+| `tools/plots.tcl`, `tools/datasheet.tcl` | the datasheet's plots and its table of rows, from a sign-off run |
 | `tools/figures.tcl` | prints a bench's figures from the data that its deck wrote |
 | `tests/` | tests of the measurements and of the model and logic benches' own code, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (the cell, and the drawn core), the locked limits and the list of open items |
-| `doc/` | design review, design failures, the runs at the crossings of the ranges and the records of attempts at missed rows |
+| `doc/` | the datasheet with its plots and table of rows, the sleep budget, the power-up runs, design review, design failures, the runs at the crossings of the ranges and the records of attempts at missed rows |
