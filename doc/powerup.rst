@@ -24,8 +24,10 @@ sequencer is its RTL in co-simulation.
 Results
 -------
 
-Run with ``make powerup`` on commit 1361cc3 (extracted core, other blocks schematic, sequencer RTL
-in co-simulation). Times are from pd's fall at 10 us.
+Run with ``make powerup`` before the sources were committed as they stand, on the same circuits,
+benches and sequencer logic as commit e3f9713; what changed after the run is comments in the RTL,
+the documents, the plotting and datasheet scripts and the tests (extracted core, other blocks
+schematic, sequencer RTL in co-simulation). Times are from pd's fall at 10 us.
 
 .. list-table::
    :header-rows: 1
