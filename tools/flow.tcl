@@ -270,6 +270,19 @@ proc ::flow::integer {} {
     return [scan [lindex $token 1] %d]
 }
 
+# Read the separator after an item of a list
+# Returns 1 at the list's closing symbol and 0 at a comma; anything else is an error.
+proc ::flow::list_ends {closing where} {
+    set separator [lindex [next] 1]
+    if {$separator eq $closing} {
+        return 1
+    }
+    if {$separator ne ","} {
+        error "flow: the netlist has '$separator' $where"
+    }
+    return 0
+}
+
 # Read an optional [left:right] range
 proc ::flow::range {} {
     if {[peek] ne "\["} {
@@ -303,12 +316,8 @@ proc ::flow::expression {ranges} {
         set bits {}
         while 1 {
             lappend bits {*}[expression $ranges]
-            set separator [lindex [next] 1]
-            if {$separator eq "\}"} {
+            if {[list_ends "\}" "inside a concatenation"]} {
                 return $bits
-            }
-            if {$separator ne ","} {
-                error "flow: the netlist has '$separator' inside a concatenation"
             }
         }
     }
@@ -364,12 +373,8 @@ proc ::flow::parse_verilog {text} {
     } else {
         while 1 {
             identifier
-            set separator [lindex [next] 1]
-            if {$separator eq ")"} {
+            if {[list_ends ")" "in the port list"]} {
                 break
-            }
-            if {$separator ne ","} {
-                error "flow: the netlist has '$separator' in the port list"
             }
         }
     }
@@ -404,12 +409,8 @@ proc ::flow::parse_verilog {text} {
                             lappend ports [list n $net]
                         }
                     }
-                    set separator [lindex [next] 1]
-                    if {$separator eq ";"} {
+                    if {[list_ends ";" "in the declaration of $net"]} {
                         break
-                    }
-                    if {$separator ne ","} {
-                        error "flow: the netlist has '$separator' in the declaration of $net"
                     }
                 }
             }
@@ -458,12 +459,8 @@ proc ::flow::parse_verilog {text} {
                             error "flow: pin $pin of instance $instance is connected twice"
                         }
                         dict set connections $pin [lindex $bits 0]
-                        set separator [lindex [next] 1]
-                        if {$separator eq ")"} {
+                        if {[list_ends ")" "among the pins of $instance"]} {
                             break
-                        }
-                        if {$separator ne ","} {
-                            error "flow: the netlist has '$separator' among the pins of $instance"
                         }
                     }
                 }
