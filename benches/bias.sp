@@ -22,7 +22,7 @@ ven en_a 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 xbuf en en_a vbench 0 sg13g2_buf_2
 
 * device under test and the input network that loads vb
-xbias iref en vb vbr vbi is_ref if_ref isv_ref vb_ok vdd 0 sibtau_bias
+xbias iref en vb vbr vbi is_ref if_ref isv_ref ig_ref vb_ok vdd 0 sibtau_bias
 xinput in term vb 0 sibtau_input
 ccouple in src 1n
 rsource src 0 50
@@ -38,6 +38,8 @@ vif if_ref if_load 0
 xifload if_load if_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
 visv isv_ref isv_load 0
 xisvload isv_load isv_load 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+vig ig_ref ig_load 0
+xigload ig_load ig_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
 
 .control
 set num_threads=1
@@ -47,7 +49,7 @@ op
 let loop_gm_r = @n.xbias.xna.nsg13_lv_nmos[gm]*v(xbias.rs)/@n.xbias.xnb.nsg13_lv_nmos[ids]
 echo "loop_gm_r = $&loop_gm_r"
 
-save vb vbr vbi vb_ok i(vsupply) i(vis) i(vif) i(visv)
+save vb vbr vbi vb_ok i(vsupply) i(vis) i(vif) i(visv) i(vig)
 
 * run awake, then asleep for 5 us
 echo bias: transient awake to 3 us then asleep to 8 us
@@ -58,6 +60,7 @@ meas tran vbi_awake avg v(vbi) from=2.5u to=3u
 meas tran is_awake avg i(vis) from=2.5u to=3u
 meas tran if_awake avg i(vif) from=2.5u to=3u
 meas tran isv_awake avg i(visv) from=2.5u to=3u
+meas tran ig_awake avg i(vig) from=2.5u to=3u
 meas tran idd_awake avg i(vsupply) from=2.5u to=3u
 meas tran idd_asleep avg i(vsupply) from=7u to=8u
 meas tran vb_asleep avg v(vb) from=7u to=8u
@@ -69,6 +72,7 @@ echo bias: results
 let is_ref_ua = is_awake*1e6
 let if_ref_ua = if_awake*1e6
 let isv_ref_ua = isv_awake*1e6
+let ig_ref_ua = ig_awake*1e6
 let idd_active_ua = -idd_awake*1e6
 let idd_sleep_ua = -idd_asleep*1e6
 echo "vb_v = $&vb_awake"
@@ -77,6 +81,7 @@ echo "vbi_v = $&vbi_awake"
 echo "is_ref_ua = $&is_ref_ua"
 echo "if_ref_ua = $&if_ref_ua"
 echo "isv_ref_ua = $&isv_ref_ua"
+echo "ig_ref_ua = $&ig_ref_ua"
 echo "idd_active_ua = $&idd_active_ua"
 echo "idd_sleep_ua = $&idd_sleep_ua"
 echo "vb_sleep_v = $&vb_asleep"

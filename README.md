@@ -41,7 +41,7 @@ sign-off run's own report.
 | delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.131 at slow_hot | missed, open |
 | longest delay (`codes.delay_max_ps`) | at most 95 ps | 86.4 ps at slow_hot | met |
 | gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.29 dB at fast_hot | met |
-| gain floor (`ac.gain_min_db`) | at least -6 dB | -16.7 dB at slow_hot (-13.6 dB at tt) | missed, out of reach |
+| gain floor (`ac.gain_min_db`) | at least -6 dB | -16.7 dB at slow_hot (-13.6 dB at tt) | missed, open |
 | input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.4 dBm at slow_cold (-7.4 dBm at tt) | missed at slow_cold, out of reach |
 | step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.0087 at fast_hot | met |
 | wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 200 ns at slow_cold (157 ns at tt) | met, with no margin |
