@@ -2,15 +2,15 @@
 # Sibtau sequencer flow bench
 
 namespace eval ::flow {
-    # Pins of the gate-level subcircuit and the port bits that they carry
+    # Pins of the gate-level subcircuit and the ports of the database that they carry
     variable pins {
-        clk {n clk} rst_n {n rst_n} pd {n pd}
-        c0 {b code 0} c1 {b code 1} c2 {b code 2}
-        vb_ok {n vb_ok} bias_en {n bias_en} bank_en {n bank_en}
-        b0 {b bank 0} b1 {b bank 1} b2 {b bank 2}
-        out_en {n out_en} ready {n ready}
+        clk clk rst_n rst_n pd pd
+        c0 code[0] c1 code[1] c2 code[2]
+        vb_ok vb_ok bias_en bias_en bank_en bank_en
+        b0 bank[0] b1 bank[1] b2 bank[2]
+        out_en out_en ready ready
     }
-    variable supplies {vdd vss}
+    variable supplies {vdd VDD vss VSS}
     variable corners {
         slow sg13g2_stdcell_slow_1p08V_125C.lib
         fast sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -174,311 +174,92 @@ proc ::flow::spice_cells {text} {
     return $cells
 }
 
-# Split gate-level Verilog into tokens
-# Each token is a pair of kind and text: id, const, number or symbol.
-proc ::flow::tokens {text} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text " " text
-    set tokens {}
-    set position 0
-    set length [string length $text]
-    while {$position < $length} {
-        if {[regexp -start $position {\A\s+} $text space]} {
-            incr position [string length $space]
+# Read the port list of the netlist session
+# Each line names a port and the database net that it lies on.
+proc ::flow::port_nets {text} {
+    set nets {}
+    set number 0
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        incr number
+        if {[string trim $line] eq ""} {
             continue
         }
-        if {[regexp -start $position {\A\\(\S+)} $text match name]} {
-            lappend tokens [list id $name]
-        } elseif {[regexp -start $position {\A\d*\s*'[sS]?[bBoOdDhH]\s*[0-9a-fA-FxXzZ_?]+} $text match]} {
-            lappend tokens [list const [string map {" " ""} $match]]
-        } elseif {[regexp -start $position {\A[A-Za-z_][A-Za-z0-9_$]*} $text match]} {
-            lappend tokens [list id $match]
-        } elseif {[regexp -start $position {\A\d+} $text match]} {
-            lappend tokens [list number $match]
-        } elseif {[regexp -start $position {\A[()\[\]{},;:.=#]} $text match]} {
-            lappend tokens [list symbol $match]
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> port net]} {
+            error "flow: cannot read line $number of the port list, '[string trim $line]'"
+        }
+        if {[dict exists $nets $port]} {
+            error "flow: the port list names $port twice"
+        }
+        dict set nets $port $net
+    }
+    if {[dict size $nets] == 0} {
+        error "flow: the port list is empty"
+    }
+    return $nets
+}
+
+# Read the subcircuit that write_cdl wrote
+# Each instance is a list of its name, its nodes and its master.
+proc ::flow::cdl_subckt {text} {
+    set lines {}
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
-            set line [expr {[regexp -all "\n" [string range $text 0 $position]] + 1}]
-            error "flow: cannot read the netlist at line $line near\
-                '[string range $text $position [expr {$position + 20}]]'"
-        }
-        incr position [string length $match]
-    }
-    return $tokens
-}
-
-# Read the bits of a sized constant, most significant first
-proc ::flow::constant_bits {text} {
-    if {![regexp {^(\d*)'[sS]?([bBoOdDhH])([0-9a-fA-F_]+)$} $text -> size base digits]} {
-        error "flow: the netlist holds the constant $text, which is not 0 or 1"
-    }
-    set digits [string map {_ ""} $digits]
-    switch -- [string tolower $base] {
-        b {set value [expr "0b$digits"]}
-        o {set value [expr "0o$digits"]}
-        d {set value [scan $digits %d]}
-        h {set value [expr "0x$digits"]}
-    }
-    if {$size eq ""} {
-        set size 32
-    }
-    set bits {}
-    for {set index [expr {$size - 1}]} {$index >= 0} {incr index -1} {
-        lappend bits [list c [expr {($value >> $index) & 1}]]
-    }
-    return $bits
-}
-
-# Step through the tokens of the netlist being parsed
-proc ::flow::peek {} {
-    variable tokens
-    variable position
-    return [lindex $tokens $position 1]
-}
-
-proc ::flow::next {} {
-    variable tokens
-    variable position
-    if {$position >= [llength $tokens]} {
-        error "flow: the netlist ends early"
-    }
-    set token [lindex $tokens $position]
-    incr position
-    return $token
-}
-
-proc ::flow::expect {text} {
-    set token [next]
-    if {[lindex $token 1] ne $text} {
-        error "flow: the netlist has '[lindex $token 1]' where '$text' belongs"
-    }
-}
-
-proc ::flow::identifier {} {
-    set token [next]
-    if {[lindex $token 0] ne "id"} {
-        error "flow: the netlist has '[lindex $token 1]' where a name belongs"
-    }
-    return [lindex $token 1]
-}
-
-proc ::flow::integer {} {
-    set token [next]
-    if {[lindex $token 0] ne "number"} {
-        error "flow: the netlist has '[lindex $token 1]' where a number belongs"
-    }
-    return [scan [lindex $token 1] %d]
-}
-
-# Read the separator after an item of a list
-# Returns 1 at the list's closing symbol and 0 at a comma; anything else is an error.
-proc ::flow::list_ends {closing where} {
-    set separator [lindex [next] 1]
-    if {$separator eq $closing} {
-        return 1
-    }
-    if {$separator ne ","} {
-        error "flow: the netlist has '$separator' $where"
-    }
-    return 0
-}
-
-# Read an optional [left:right] range
-proc ::flow::range {} {
-    if {[peek] ne "\["} {
-        return {}
-    }
-    expect "\["
-    set left [integer]
-    expect ":"
-    set right [integer]
-    expect "\]"
-    return [list $left $right]
-}
-
-# List the bit indices from left to right
-proc ::flow::span {left right} {
-    set step [expr {$left >= $right ? -1 : 1}]
-    set result {}
-    for {set bit $left} {$bit != $right + $step} {incr bit $step} {
-        lappend result $bit
-    }
-    return $result
-}
-
-# Read a net expression as a list of bit keys
-proc ::flow::expression {ranges} {
-    lassign [next] kind text
-    if {$kind eq "const"} {
-        return [constant_bits $text]
-    }
-    if {$text eq "\{"} {
-        set bits {}
-        while 1 {
-            lappend bits {*}[expression $ranges]
-            if {[list_ends "\}" "inside a concatenation"]} {
-                return $bits
-            }
+            lappend lines $line
         }
     }
-    if {$kind ne "id"} {
-        error "flow: the netlist has '$text' where a net belongs"
-    }
-    if {[peek] eq "\["} {
-        expect "\["
-        set left [integer]
-        set right $left
-        if {[peek] eq ":"} {
-            expect ":"
-            set right [integer]
-        }
-        expect "\]"
-        if {![dict exists $ranges $text]} {
-            error "flow: the netlist selects bits of $text, which is not a bus"
-        }
-        set indices [span $left $right]
-    } elseif {[dict exists $ranges $text]} {
-        set indices [span {*}[dict get $ranges $text]]
-    } else {
-        return [list [list n $text]]
-    }
-    set bits {}
-    foreach bit $indices {
-        lappend bits [list b $text $bit]
-    }
-    return $bits
-}
-
-# Parse a flat gate-level module
-# Nets are keyed {n NAME} for a scalar, {b NAME INDEX} for a bus bit and {c 0} or {c 1} for a
-# constant.
-proc ::flow::parse_verilog {text} {
-    variable tokens [tokens $text]
-    variable position 0
     set name ""
     set ports {}
-    set ranges {}
     set instances {}
-    set assigns {}
-
-    # Read the header
-    expect module
-    set name [identifier]
-    if {[peek] eq "#"} {
-        error "flow: the netlist's module has parameters"
-    }
-    expect "("
-    if {[peek] eq ")"} {
-        next
-    } else {
-        while 1 {
-            identifier
-            if {[list_ends ")" "in the port list"]} {
-                break
+    set ended 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string match "\\**" [lindex $words 0]]} {
+            continue
+        }
+        set keyword [string tolower [lindex $words 0]]
+        if {$ended} {
+            error "flow: the CDL netlist goes on after .ENDS"
+        }
+        if {$keyword eq ".subckt"} {
+            if {$name ne ""} {
+                error "flow: the CDL netlist holds more than one subcircuit"
             }
+            if {[llength $words] < 2} {
+                error "flow: the CDL netlist's .SUBCKT has no name"
+            }
+            set name [lindex $words 1]
+            set ports [lrange $words 2 end]
+        } elseif {$keyword eq ".ends"} {
+            if {$name eq ""} {
+                error "flow: the CDL netlist has .ENDS before .SUBCKT"
+            }
+            if {[llength $words] > 1 && [lindex $words 1] ne $name} {
+                error "flow: the CDL netlist ends [lindex $words 1] instead of $name"
+            }
+            set ended 1
+        } elseif {$name ne "" && [string match x* $keyword] && [llength $words] >= 2} {
+            lappend instances [list [string range [lindex $words 0] 1 end] \
+                [lrange $words 1 end-1] [lindex $words end]]
+        } else {
+            error "flow: cannot read the CDL line '[string range [string trim $line] 0 60]'"
         }
     }
-    expect ";"
-
-    # Read the body
-    while 1 {
-        lassign [next] kind text
-        if {$kind ne "id"} {
-            error "flow: the netlist has '$text' where a statement belongs"
-        }
-        switch -- $text {
-            endmodule {
-                break
-            }
-            input - output - inout - wire {
-                if {[peek] in {wire reg logic}} {
-                    next
-                }
-                set bounds [range]
-                while 1 {
-                    set net [identifier]
-                    if {[llength $bounds] > 0} {
-                        dict set ranges $net $bounds
-                    }
-                    if {$text ne "wire"} {
-                        if {[llength $bounds] > 0} {
-                            foreach bit [span {*}$bounds] {
-                                lappend ports [list b $net $bit]
-                            }
-                        } else {
-                            lappend ports [list n $net]
-                        }
-                    }
-                    if {[list_ends ";" "in the declaration of $net"]} {
-                        break
-                    }
-                }
-            }
-            assign {
-                set left [expression $ranges]
-                expect "="
-                set right [expression $ranges]
-                expect ";"
-                if {[llength $left] != [llength $right]} {
-                    error "flow: an assign joins [llength $left] bits to [llength $right]"
-                }
-                foreach target $left source $right {
-                    if {[lindex $target 0] eq "c"} {
-                        error "flow: an assign drives a constant"
-                    }
-                    lappend assigns [list $target $source]
-                }
-            }
-            default {
-                set cell $text
-                if {[peek] eq "#"} {
-                    error "flow: the instance of $cell has parameters"
-                }
-                set instance [identifier]
-                expect "("
-                set connections {}
-                if {[peek] eq ")"} {
-                    next
-                } else {
-                    while 1 {
-                        if {[peek] ne "."} {
-                            error "flow: instance $instance connects its pins by position"
-                        }
-                        next
-                        set pin [identifier]
-                        expect "("
-                        set bits {}
-                        if {[peek] ne ")"} {
-                            set bits [expression $ranges]
-                        }
-                        expect ")"
-                        if {[llength $bits] > 1} {
-                            error "flow: pin $pin of instance $instance takes [llength $bits] bits"
-                        }
-                        if {[dict exists $connections $pin]} {
-                            error "flow: pin $pin of instance $instance is connected twice"
-                        }
-                        dict set connections $pin [lindex $bits 0]
-                        if {[list_ends ")" "among the pins of $instance"]} {
-                            break
-                        }
-                    }
-                }
-                expect ";"
-                lappend instances [list $cell $instance $connections]
-            }
-        }
+    if {$name eq ""} {
+        error "flow: the CDL netlist holds no subcircuit"
     }
-    if {$position != [llength $tokens]} {
-        error "flow: the netlist holds more than one module"
+    if {!$ended} {
+        error "flow: the CDL netlist has no .ENDS"
     }
-    return [dict create name $name ports $ports instances $instances assigns $assigns]
+    return [dict create name $name ports $ports instances $instances]
 }
 
 # Make a SPICE name from a net or instance name
+# The database escapes the brackets of bus bits in its names, so backslashes are dropped first.
 proc ::flow::spice_name {text used} {
     upvar 1 $used names
-    set base [string tolower [regsub -all {[^A-Za-z0-9_]} $text _]]
+    set base [string tolower [regsub -all {[^A-Za-z0-9_]} [string map {\\ ""} $text] _]]
     set name $base
     set suffix 0
     while {[dict exists $names $name]} {
@@ -488,175 +269,126 @@ proc ::flow::spice_name {text used} {
     return $name
 }
 
-# Find a net's class
-proc ::flow::root {parents key} {
-    upvar 1 $parents parent
-    while {[dict get $parent $key] ne $key} {
-        set key [dict get $parent $key]
-    }
-    return $key
-}
-
-# Write the netlist as a SPICE subcircuit
-# Constants and assigns are direct connections, so a tie to 1'b0 or 1'b1 lands on vss or vdd.
-# A port joined to another port or to a supply is bridged by a zero-volt source.
-proc ::flow::spice_netlist {design cells pins subckt title} {
-    variable supplies
-    lassign $supplies vdd vss
+# Write the CDL subcircuit as a SPICE subcircuit for ngspice
+# write_cdl names a net after one of its ports, and the other ports on it appear only in the
+# header, so each net's node is named from the port list: after its supply pin, else after its
+# first pin. Every other pin on the net is bridged to that node by a zero-volt source.
+proc ::flow::gates_netlist {cdl nets cells pins supplies subckt title} {
+    set all_pins [concat $pins $supplies]
 
     # Check the pins against the ports
-    set ports [dict get $design ports]
+    # write_cdl loses a one-letter last port when it wraps the header line, which the
+    # comparison with the port list catches.
+    set header [dict get $cdl ports]
+    foreach port $header {
+        if {![dict exists $nets $port]} {
+            error "flow: port $port of the CDL netlist is not in the port list"
+        }
+    }
+    foreach port [dict keys $nets] {
+        if {[lsearch -exact $header $port] < 0} {
+            error "flow: port $port of the port list is not in the CDL netlist"
+        }
+    }
     set pin_of {}
-    foreach {pin key} $pins {
-        if {[lsearch -exact $ports $key] < 0} {
-            error "flow: pin $pin names [lrange $key 1 end], which is no port of the netlist"
+    foreach {pin port} $all_pins {
+        if {![dict exists $nets $port]} {
+            error "flow: pin $pin names $port, which is no port of the netlist"
         }
-        if {[dict exists $pin_of $key]} {
-            error "flow: port [lrange $key 1 end] has two pins"
+        if {[dict exists $pin_of $port]} {
+            error "flow: port $port has two pins"
         }
-        dict set pin_of $key $pin
+        dict set pin_of $port $pin
     }
-    foreach key $ports {
-        if {![dict exists $pin_of $key]} {
-            error "flow: port [lrange $key 1 end] has no pin"
+    foreach port [dict keys $nets] {
+        if {![dict exists $pin_of $port]} {
+            error "flow: port $port has no pin"
         }
     }
 
-    # Join the nets that assigns and constants connect
-    set parent {}
-    foreach key [concat {{c 0} {c 1}} $ports] {
-        dict set parent $key $key
-    }
-    set instances [dict get $design instances]
-    foreach instance $instances {
-        dict for {pin key} [lindex $instance 2] {
-            if {$key ne "" && ![dict exists $parent $key]} {
-                dict set parent $key $key
-            }
-        }
-    }
-    foreach pair [dict get $design assigns] {
-        foreach key $pair {
-            if {![dict exists $parent $key]} {
-                dict set parent $key $key
-            }
-        }
-        set first [root parent [lindex $pair 0]]
-        set second [root parent [lindex $pair 1]]
-        if {$first ne $second} {
-            dict set parent $first $second
-        }
-    }
-    set members {}
-    foreach key [dict keys $parent] {
-        dict lappend members [root parent $key] $key
-    }
-
-    # Name each net's node
+    # Name the node of each net that holds a port
     set used {}
-    foreach name [list $vdd $vss 0 gnd] {
+    foreach name {0 gnd} {
         dict set used $name 1
     }
-    foreach {pin key} $pins {
-        if {[dict exists $used $pin]} {
+    foreach {pin port} $all_pins {
+        if {[dict exists $used [string tolower $pin]]} {
             error "flow: pin name $pin is taken twice or reserved"
         }
-        dict set used $pin 1
+        dict set used [string tolower $pin] 1
     }
-    set node {}
-    set bridges {}
-    foreach root [lsort [dict keys $members]] {
-        set keys [dict get $members $root]
-        set zero [expr {[lsearch -exact $keys {c 0}] >= 0}]
-        set one [expr {[lsearch -exact $keys {c 1}] >= 0}]
-        if {$zero && $one} {
-            error "flow: the netlist ties 1'b0 to 1'b1"
+    set node_of_net {}
+    foreach {pin port} $supplies {
+        set net [dict get $nets $port]
+        if {[dict exists $node_of_net $net]} {
+            error "flow: the netlist joins [dict get $node_of_net $net] to $pin"
         }
-        set class_ports {}
-        foreach {pin key} $pins {
-            if {[lsearch -exact $keys $key] >= 0} {
-                lappend class_ports $pin
-            }
-        }
-        if {$zero} {
-            set name $vss
-        } elseif {$one} {
-            set name $vdd
-        } elseif {[llength $class_ports] > 0} {
-            set name [lindex $class_ports 0]
-        } else {
-            set labels {}
-            foreach key $keys {
-                if {[lindex $key 0] eq "b"} {
-                    lappend labels "[lindex $key 1]\[[lindex $key 2]\]"
-                } else {
-                    lappend labels [lindex $key 1]
-                }
-            }
-            set name [spice_name [lindex [lsort $labels] 0] used]
-        }
-        foreach key $keys {
-            dict set node $key $name
-        }
-        foreach pin $class_ports {
-            if {$pin ne $name} {
-                lappend bridges $pin $name
-            }
+        dict set node_of_net $net $pin
+    }
+    foreach {pin port} $pins {
+        set net [dict get $nets $port]
+        if {![dict exists $node_of_net $net]} {
+            dict set node_of_net $net $pin
         }
     }
 
     # Place each cell that holds devices
+    set node {}
     set lines {}
     set dropped 0
-    set instance_names {}
-    foreach instance $instances {
-        lassign $instance cell name connections
-        if {![dict exists $cells $cell]} {
-            error "flow: cell $cell of instance $name is not in the SPICE library"
+    set labels {}
+    foreach instance [dict get $cdl instances] {
+        lassign $instance name connections master
+        if {![dict exists $cells $master]} {
+            error "flow: cell $master of instance $name is not in the SPICE library"
         }
-        if {[dict get $cells $cell devices] == 0} {
+        if {[dict get $cells $master devices] == 0} {
             incr dropped
             continue
         }
-        set subckt_pins [dict get $cells $cell pins]
-        dict for {pin key} $connections {
-            if {[lsearch -exact $subckt_pins $pin] < 0} {
-                error "flow: instance $name connects pin $pin, which $cell does not have"
-            }
+        set count [llength [dict get $cells $master pins]]
+        if {[llength $connections] != $count} {
+            error "flow: instance $name has [llength $connections] nodes and $master has $count pins"
         }
-        set label [spice_name x$name instance_names]
         set nodes {}
-        foreach pin $subckt_pins {
-            switch -- [string toupper $pin] {
-                VDD {lappend nodes $vdd}
-                VSS {lappend nodes $vss}
-                default {
-                    if {[dict exists $connections $pin] && [dict get $connections $pin] ne ""} {
-                        lappend nodes [dict get $node [dict get $connections $pin]]
-                    } else {
-                        lappend nodes [spice_name "open_${name}_$pin" used]
-                    }
+        foreach connection $connections {
+            if {![dict exists $node $connection]} {
+                if {[dict exists $nets $connection]} {
+                    dict set node $connection [dict get $node_of_net [dict get $nets $connection]]
+                } elseif {[dict exists $node_of_net $connection]} {
+                    error "flow: node $connection of instance $name is a port's net under\
+                        another name"
+                } else {
+                    dict set node $connection [spice_name $connection used]
                 }
             }
+            lappend nodes [dict get $node $connection]
         }
-        lappend lines "$label [join $nodes] $cell"
+        lappend lines "[spice_name x$name labels] [join $nodes] $master"
     }
-    foreach {pin name} $bridges {
-        lappend lines "[spice_name vjoin_$pin instance_names] $pin $name 0"
+
+    # Bridge the pins that share a node
+    foreach {pin port} $all_pins {
+        set target [dict get $node_of_net [dict get $nets $port]]
+        if {$target ne $pin} {
+            lappend lines "[spice_name vjoin_$pin labels] $pin $target 0"
+        }
     }
 
     # Assemble the subcircuit
     set names {}
-    foreach {pin key} $pins {
+    foreach {pin port} $all_pins {
         lappend names $pin
     }
     set header [list "* $title" \
-        "* Generated by tools/flow.tcl from the flow's final netlist; do not edit by hand." \
+        "* Generated by tools/flow.tcl from OpenROAD's write_cdl of the flow's final database;\
+            do not edit by hand." \
         "" \
-        ".subckt $subckt [join $names] $vdd $vss"]
+        ".subckt $subckt [join $names]"]
     set footer [list ".ends $subckt"]
+    set placed [expr {[llength [dict get $cdl instances]] - $dropped}]
     return [dict create text "[join [concat $header $lines $footer] \n]\n" \
-        cells [expr {[llength $instances] - $dropped}] dropped $dropped]
+        cells $placed dropped $dropped]
 }
 
 # Run a command and keep its output in a log
@@ -699,6 +431,7 @@ proc ::flow::write_text {path text} {
 
 proc ::flow::main {} {
     variable pins
+    variable supplies
     variable corners
     set root [file normalize [file join [file dirname [info script]] ..]]
     set work [file join $root build flow]
@@ -715,22 +448,21 @@ proc ::flow::main {} {
     set stem [file join ihp-sg13g2 sibtau_seq base]
     set results [file join $work results $stem]
     set odb [file join $results 6_final.odb]
-    set verilog [file join $results 6_final.v]
     set spef [file join $results 6_final.spef]
     set route_log [file join $work logs $stem 5_2_route.log]
     set drc_report [file join $work reports $stem 5_route_drc.rpt]
 
     # Run the flow unless its database is newer than every source
     # make alone would miss edits of config.mk and of the hook scripts, so a stale database
-    # is removed and the flow is run from synthesis. The timing session only reads the
-    # database, so it is no source.
+    # is removed and the flow is run from synthesis. The timing and netlist sessions only
+    # read the database, so they are no sources.
     set sources [list [file join $root rtl sibtau_seq.sv]]
     foreach path [lsort [glob -directory [file join $root flow] *]] {
-        if {[file tail $path] ne "timing.tcl"} {
+        if {[file tail $path] ni {timing.tcl netlist.tcl}} {
             lappend sources $path
         }
     }
-    set products [list $odb $verilog $spef $route_log $drc_report [file join $results 6_final.gds]]
+    set products [list $odb $spef $route_log $drc_report [file join $results 6_final.gds]]
     set reasons [stale $products $sources]
     if {[llength $reasons] == 0} {
         puts "flow: reusing the database in $results, which is newer than its sources"
@@ -771,15 +503,27 @@ proc ::flow::main {} {
         dict set slacks $corner [corner_slacks [read_text $log "timing report"]]
     }
 
-    # Convert the final netlist for ngspice
+    # Write the final database as CDL with the kit's pin order
     set library [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set design [parse_verilog [read_text $verilog "final netlist"]]
-    set netlist [spice_netlist $design [spice_cells [read_text $library "kit's SPICE library"]] \
-        $pins sibtau_seq_gates "Sibtau sequencer gate-level netlist"]
+    set cdl [file join $work sequencer_gates.cdl]
+    set port_list [file join $work sequencer_gates.ports]
+    file delete $cdl $port_list
+    set ::env(SIBTAU_ODB) $odb
+    set ::env(SIBTAU_MASTERS) $library
+    set ::env(SIBTAU_CDL) $cdl
+    set ::env(SIBTAU_PORTS) $port_list
+    run "writing the routed database as CDL" [file join $logs netlist.log] {^\[(WARNING|ERROR)} \
+        timeout 600 openroad -no_splash -no_init -threads 1 -exit [file join $root flow netlist.tcl]
+
+    # Convert the CDL for ngspice
+    set netlist [gates_netlist [cdl_subckt [read_text $cdl "CDL netlist"]] \
+        [port_nets [read_text $port_list "port list"]] \
+        [spice_cells [read_text $library "kit's SPICE library"]] \
+        $pins $supplies sibtau_seq_gates "Sibtau sequencer gate-level netlist"]
     set include [file join $work sequencer_gates.inc]
     write_text $include [dict get $netlist text]
     puts "flow: wrote $include with [dict get $netlist cells] cells,\
-        leaving out [dict get $netlist dropped] fillers"
+        leaving out [dict get $netlist dropped] without devices"
 
     # Print the figures
     foreach corner [dict keys $slacks] {

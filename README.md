@@ -194,7 +194,10 @@ Run the sequencer's self-checking bench and its reset test in Icarus:
 
 Take the sequencer through the kit's stock OpenROAD flow, time it at the slow and fast corners
 and write its transistor netlist `build/flow/sequencer_gates.inc` (part of `make`; the pd bench
-simulates the committed copy in `benches/`, and sign-off checks that the two are equal):
+simulates the committed copy in `benches/`, and sign-off checks that the two are equal). The
+netlist comes from OpenROAD's `write_cdl` of the final database on the kit's standard-cell SPICE,
+with the cells that hold no devices left out and each port that shares a net with another port or
+a supply bridged by a zero-volt source:
 
     make flow
 
@@ -221,13 +224,13 @@ Run the tests and the sign-off of every configuration in `signoff/`, ending with
 | `spice/` | one hand-written subcircuit for each block, and the top cell |
 | `layout/` | Magic Tcl script that draws the delay core with its Rp bank, and its KLayout steps |
 | `rtl/sibtau_seq.sv` | wake-up sequencer and code register |
-| `flow/` | the sequencer's configuration, constraints and hooks for the kit's OpenROAD flow |
+| `flow/` | the sequencer's configuration, constraints and hooks for the kit's OpenROAD flow, and the OpenROAD sessions that time the routed database and write it as CDL |
 | `model/sibtau_model.sv` | timed real-number model of the cell |
 | `benches/` | ngspice benches, one for each row of the specification, block benches, the model bench's decks and tone testbench (`benches/model/`), and the sequencer's SystemVerilog testbench and reset test |
 | `tools/measure.tcl` | measurements that the benches' figures come from |
 | `tools/model.tcl` | the model bench: measures the network, writes the model's parameters, compares the model with the cell |
 | `tools/logic.tcl` | the logic bench: runs the sequencer's testbench and reset test and counts their failures |
-| `tools/flow.tcl` | the flow bench: runs the flow, times the routed sequencer one corner at a time and writes its transistor netlist |
+| `tools/flow.tcl` | the flow bench: runs the flow, times the routed sequencer one corner at a time and converts its CDL to the transistor netlist |
 | `tools/kit_cells.tcl` | takes the kit's models of the cells that the RTL instantiates |
 | `tools/typical.tcl` | runs the chain's benches side by side at one corner |
 | `tools/plots.tcl`, `tools/datasheet.tcl` | the datasheet's plots and its table of rows, from a sign-off run |
