@@ -33,7 +33,8 @@ idip in 0 pulse(0 {dip} 0.5u 1n 1n 200n 10u)
 
 * receivers, diode-connected as in the core, follower and servo
 vis is_ref is_load 0
-xisload is_load is_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
+* is_ref feeds the core's diode of six 3 um fingers at about 600 uA
+xisload is_load is_load 0 0 sg13_lv_nmos w=18u l=0.13u ng=6 as=2.61p ad=3.48p ps=21.5u pd=28.6u
 vif if_ref if_load 0
 xifload if_load if_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
 visv isv_ref isv_load 0

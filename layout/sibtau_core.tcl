@@ -224,7 +224,7 @@ set cell(mp) [mos sg13_lv_pmos 46 0.13 23 viadrn +$cover viasrc -$cover]
 set cell(sl) [mos sg13_lv_pmos 40 0.13 20 viadrn +$cover viasrc -$cover]
 set cell(sw) [mos sg13_lv_pmos 12 0.13 6 viadrn -$cover viasrc +$cover]
 set cell(sf) [mos sg13_lv_pmos 40 0.13 20 viadrn -$cover viasrc +$cover]
-set cell(n3) [mos sg13_lv_nmos 3 0.13 1]
+set cell(mr) [mos sg13_lv_nmos 18 0.13 6 viadrn -$cover viasrc +$cover]
 set cell(n2) [mos sg13_lv_nmos 2 0.13 1]
 set cell(n1) [mos sg13_lv_nmos 1 0.13 1]
 set cell(p1) [mos sg13_lv_pmos 1 0.13 1]
@@ -331,19 +331,34 @@ set y [expr {$mpi_bottom - 0.3 - $height(n05) / 2.0}]
 set bounds [place xmni $cell(n05) $xc $y]
 set y [expr {[lindex $bounds 1] - $height(n2) / 2.0}]
 set bounds [place xmd $cell(n2) $xc $y]
-set y [expr {[lindex $bounds 1] - $height(n3) / 2.0}]
-set bounds [place xmr $cell(n3) $xc $y]
-foreach device {mpi mni md mr} {
+foreach device {mpi mni md} {
     set term($device) [terminals x$device]
 }
 
+# Mirror diode below the sink's row, flush with the column's right edge and partly under XCG
+set mr_x [expr {$xc + $width(n2) / 2.0 - $width(mr) / 2.0}]
+set mr_y [expr {[lindex [bounds xms] 1] - 0.5 - $height(mr) / 2.0}]
+place xmr $cell(mr) $mr_x $mr_y
+set mr [straps xmr 6 18 D]
+tie xmr [dict get $mr S]
+
+# Run the sources' metal2 down to the band's lower edge, because on 3 um fingers it stops 45 nm
+# below the last via2, short of the 50 nm endcap
+lassign [at xmr/D0] x0
+lassign [at xmr/S1] x1
+set mr_s [dict get $mr S]
+foreach k {1 3 5} {
+    set x [expr {$x0 + $k * ($x1 - $x0)}]
+    rect metal2 [expr {$x - 0.1}] [lindex $mr_s 1] [expr {$x + 0.1}] [expr {[lindex $mr_s 1] + 0.3}]
+}
+
 # Sources to the rings, and the NMOS rings joined down the right side
-foreach device {mpi mni md mr} {
+foreach device {mpi mni md} {
     lassign $term($device) dx sx top bottom yc
     to_ring $sx $xc $yc
 }
 lassign $term(mni) dx sx top bottom yc
-rect metal1 [expr {$xc + 0.685}] $yc [expr {$xc + 0.845}] [lindex $term(mr) 4]
+rect metal1 [expr {$xc + 0.685}] $yc [expr {$xc + 0.845}] $mr_y
 
 # Bias enable between the inverter's gates, out at the top
 lassign $term(mpi) dx sx top bottom yc
@@ -363,20 +378,25 @@ wire metal3 0.145 $x [lindex $term(md) 2] $x $y [expr {[lindex $sl_g 2] - 0.15}]
 wire metal3 0.145 $x [lindex $term(md) 2] $xc [lindex $term(md) 2]
 cut via2 $xc [lindex $term(md) 2]
 
-# is_ref from the sink's gates to Md's drain, the diode and the decoupling capacitor
+# is_ref from the sink's gates to Md's drain and the diode, which drops to the decoupling capacitor
 set ms_g [dict get $ms G]
 set y [mid $ms_g]
-lassign $term(mr) mrx sx top bottom yc
-set drop_y [expr {$bottom - 0.35}]
+set mrx [lindex $term(md) 0]
+set mr_d [dict get $mr D]
+set mr_g [dict get $mr G]
+set drop_y [mid $mr_d]
 cut via2 $mrx [lindex $term(md) 4]
-cut via2 $mrx $yc
-cut via2 $xc $top
 wire metal3 0.145 $mrx [lindex $term(md) 4] $mrx $drop_y
-wire metal3 0.145 $mrx $top $xc $top
 rect metal2 [lindex $ms_g 2] [expr {$y - 0.145}] [expr {$ms_right + 0.2}] [expr {$y + 0.145}]
 cut via2 [expr {$ms_right - 0.1}] $y
 wire metal3 0.145 [expr {$ms_right - 0.1}] $y $mrx $y
-pin is_ref metal3 [expr {$mrx - 0.1}] [expr {$yc - 0.6}] [expr {$mrx + 0.1}] [expr {$yc + 0.6}]
+pin is_ref metal3 [expr {$mrx - 0.1}] [expr {$drop_y - 0.5}] [expr {$mrx + 0.1}] [expr {$drop_y + 0.5}]
+
+# Diode's drains up to its own gate strap
+rect metal3 [lindex $mr_d 0] [lindex $mr_d 1] [lindex $mr_d 2] [lindex $mr_g 3]
+foreach x [along $mr_d $mr_g 1.0] {
+    cut via2 $x [mid $mr_g]
+}
 
 # Tie the sink's ring across to Md's ring
 lassign [bounds xms] x0 y0 x1 y1

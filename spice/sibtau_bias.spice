@@ -46,20 +46,62 @@ xsttail st ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=
 xstkick vp ir st vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 xstrun vdd vn st vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 
-* constant-gm loop
+* constant-gm loop, eighteen slices
+* Every slice is its own instance so that the loop averages eighteen draws of threshold and
+* length. A single 1 um device moved the tank current by several percent.
 xna vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; M1 length, about 40 uA/um
+xna1 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna2 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna3 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna4 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna5 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna6 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna7 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna8 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna9 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna10 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna11 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna12 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna13 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna14 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna15 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna16 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xna17 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
 xnb vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u   ; K = 4
-xrs rs vss vss rppd w=1u l=9.7u b=0   ; 2.6 kohm, sets gm of xna near 1/rs
-xpb vp vp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u   ; 10 uA per 1 um finger
-xpa vn vp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb1 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb2 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb3 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb4 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb5 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb6 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb7 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb8 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb9 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb10 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb11 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb12 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb13 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb14 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb15 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb16 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xnb17 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+xrs rs vss vss rppd w=18u l=9.58u b=0   ; 144 ohm, sets gm of the xna slices near 1/rs
+xpb vp vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u   ; 10 uA per 1 um finger
+xpb1 vp vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
+xpb2 vp vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
+xpb3 vp vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
+xpa vn vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
+xpa1 vn vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
+xpa2 vn vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
+xpa3 vn vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
 
 * loop gate discharge
 xvpoff vp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
 xvnoff vn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
 
 * current outputs with series switches
-xisout is_sw vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=1.74p ad=1.74p ps=15.5u pd=15.5u   ; 100 uA
-xissw is_ref enb is_sw vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.9p ad=2.9p ps=14.9u pd=14.9u
+xisout is_sw vp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=60 as=11.7p ad=11.4p ps=85.4u pd=82.8u   ; 600 uA into the core's six-finger diode
+xissw is_ref enb is_sw vdd sg13_lv_pmos w=60u l=0.13u ng=30 as=12.0p ad=11.4p ps=76.0u pd=71.4u
 xifout if_sw vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=1.74p ad=1.74p ps=15.5u pd=15.5u   ; 100 uA
 xifsw if_ref enb if_sw vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.9p ad=2.9p ps=14.9u pd=14.9u
 xisvout isv_sw vp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; 10 uA

@@ -22,9 +22,16 @@ XMI vdd gi t vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=11.60p as=12.32p pd=89.3u p
 * Gate-source capacitance raises Cg against Mi's Cgd, which lowers the divider loss.
 XCX gi t cap_cmim w=3.3u l=3.3u
 
-* tank sink and its mirror, ratio 28
+* tank sink and its mirror, ratio 14/3
 XMS t is_ref vss vss sg13_lv_nmos w=84u l=0.13u ng=42 ad=12.18p as=12.76p pd=96.2u ps=100.8u
+* The diode is six fingers of 3 um at the sink's current density, drawn as one device whose
+* fingers take separate draws, because a single finger set the tank current to a few percent.
 XMR is_ref is_ref vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.6u ps=6.6u
+XMR1 is_ref is_ref vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.6u ps=6.6u
+XMR2 is_ref is_ref vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.6u ps=6.6u
+XMR3 is_ref is_ref vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.6u ps=6.6u
+XMR4 is_ref is_ref vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.6u ps=6.6u
+XMR5 is_ref is_ref vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.6u ps=6.6u
 * Decouple the mirror gate so that Ms's Cgd does not couple the tank into the diode.
 XCG is_ref vss cap_cmim w=26u l=26u
 

@@ -16,7 +16,7 @@ xholdn hold out_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2
 xrepsw ps out_en vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=4.64p ad=4.64p ps=41.2u pd=41.2u
 xrep vpg vpg ps vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=2.9p ad=2.9p ps=22.9u pd=22.9u
 
-* copy of the sink's mirror, four of XMR
+* copy of the sink's mirror, four of XMR's 3 um fingers
 xcopy vpg is_ref cs vss sg13_lv_nmos w=12u l=0.13u ng=4 as=1.74p ad=1.74p ps=15.5u pd=15.5u
 xcopysw cs hold vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 
