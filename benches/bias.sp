@@ -22,7 +22,7 @@ ven en_a 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 xbuf en en_a vbench 0 sg13g2_buf_2
 
 * device under test and the input network that loads vb
-xbias iref en vb vbr vbi is_ref if_ref isv_ref ig_ref vb_ok vdd 0 sibtau_bias
+xbias iref en vb vbr vbi is_ref isv_ref ig_ref vb_ok vdd 0 sibtau_bias
 xinput in term vb 0 sibtau_input
 ccouple in src 1n
 rsource src 0 50
@@ -31,16 +31,14 @@ rsource src 0 50
 .param dip=0
 idip in 0 pulse(0 {dip} 0.5u 1n 1n 200n 10u)
 
-* receivers, diode-connected as in the core, follower and servo
+* receivers, diode-connected as in the core, gain stage and servo
 vis is_ref is_load 0
 * is_ref feeds the core's diode of six 3 um fingers at about 600 uA
 xisload is_load is_load 0 0 sg13_lv_nmos w=18u l=0.13u ng=6 as=2.61p ad=3.48p ps=21.5u pd=28.6u
-vif if_ref if_load 0
-xifload if_load if_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
 visv isv_ref isv_load 0
 xisvload isv_load isv_load 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
 vig ig_ref ig_load 0
-xigload ig_load ig_load 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.73p ad=0.73p ps=5.87u pd=5.87u
+xigload ig_load ig_load 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
 
 .control
 set num_threads=1
@@ -50,7 +48,7 @@ op
 let loop_gm_r = @n.xbias.xna.nsg13_lv_nmos[gm]*v(xbias.rs)/@n.xbias.xnb.nsg13_lv_nmos[ids]
 echo "loop_gm_r = $&loop_gm_r"
 
-save vb vbr vbi vb_ok i(vsupply) i(vis) i(vif) i(visv) i(vig)
+save vb vbr vbi vb_ok i(vsupply) i(vis) i(visv) i(vig)
 
 * run awake, then asleep for 5 us
 echo bias: transient awake to 3 us then asleep to 8 us
@@ -59,7 +57,6 @@ meas tran vb_awake avg v(vb) from=2.5u to=3u
 meas tran vbr_awake avg v(vbr) from=2.5u to=3u
 meas tran vbi_awake avg v(vbi) from=2.5u to=3u
 meas tran is_awake avg i(vis) from=2.5u to=3u
-meas tran if_awake avg i(vif) from=2.5u to=3u
 meas tran isv_awake avg i(visv) from=2.5u to=3u
 meas tran ig_awake avg i(vig) from=2.5u to=3u
 meas tran idd_awake avg i(vsupply) from=2.5u to=3u
@@ -71,7 +68,6 @@ meas tran vb_ok_asleep avg v(vb_ok) from=7u to=8u
 * report
 echo bias: results
 let is_ref_ua = is_awake*1e6
-let if_ref_ua = if_awake*1e6
 let isv_ref_ua = isv_awake*1e6
 let ig_ref_ua = ig_awake*1e6
 let idd_active_ua = -idd_awake*1e6
@@ -80,7 +76,6 @@ echo "vb_v = $&vb_awake"
 echo "vbr_v = $&vbr_awake"
 echo "vbi_v = $&vbi_awake"
 echo "is_ref_ua = $&is_ref_ua"
-echo "if_ref_ua = $&if_ref_ua"
 echo "isv_ref_ua = $&isv_ref_ua"
 echo "ig_ref_ua = $&ig_ref_ua"
 echo "idd_active_ua = $&idd_active_ua"

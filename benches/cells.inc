@@ -6,5 +6,5 @@
 .include ../spice/sibtau_core.spice
 .include ../spice/sibtau_servo.spice
 .include ../spice/sibtau_preset.spice
-.include ../spice/sibtau_follower.spice
+.include ../spice/sibtau_gain.spice
 .include ../spice/sibtau.spice

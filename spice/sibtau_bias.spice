@@ -25,7 +25,7 @@ xl5 s4 gate s5 vss sibtau_bias_ladder
 xl6 s5 gate vss vss sibtau_bias_ladder
 .ends sibtau_bias_divider
 
-.subckt sibtau_bias iref en vb vbr vbi is_ref if_ref isv_ref ig_ref vb_ok vdd vss
+.subckt sibtau_bias iref en vb vbr vbi is_ref isv_ref ig_ref vb_ok vdd vss
 
 * enable inverter, two off devices in sleep
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
@@ -102,12 +102,10 @@ xvnoff vn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u 
 * current outputs with series switches
 xisout is_sw vp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=60 as=11.7p ad=11.4p ps=85.4u pd=82.8u   ; 600 uA into the core's six-finger diode
 xissw is_ref enb is_sw vdd sg13_lv_pmos w=60u l=0.13u ng=30 as=12.0p ad=11.4p ps=76.0u pd=71.4u
-xifout if_sw vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=1.74p ad=1.74p ps=15.5u pd=15.5u   ; 100 uA
-xifsw if_ref enb if_sw vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.9p ad=2.9p ps=14.9u pd=14.9u
 xisvout isv_sw vp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; 10 uA
 xisvsw isv_ref enb isv_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xigout ig_sw vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 as=1.74p ad=1.74p ps=15.5u pd=15.5u   ; 100 uA
-xigsw ig_ref enb ig_sw vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.9p ad=2.9p ps=14.9u pd=14.9u
+xigout ig_sw vp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=20 as=3.19p ad=3.19p ps=30.2u pd=30.2u   ; 200 uA into the gain stage's two replica fingers
+xigsw ig_ref enb ig_sw vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=5.8p ad=5.8p ps=29.8u pd=29.8u
 
 * always-on reference
 xref vdd vref vss qr sibtau_bias_divider
