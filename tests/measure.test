@@ -240,6 +240,21 @@ test tone-not-inverting {a copy that is not inverted reads half a period more} -
     format %.1f [expr {[::measure::tone_delay $times $input $output 2e-9 9e-9] * 1e12}]
 } -result 580.0
 
+test tone-rise {with rising output edges, a copy 80 ps late reads 80 ps} -body {
+    lassign [tone 1 80e-12 0.02] times input output
+    format %.1f [expr {[::measure::tone_delay $times $input $output 2e-9 9e-9 rise] * 1e12}]
+} -result 80.0
+
+test tone-rise-inverted {with rising output edges, an inverted copy reads half a period more} -body {
+    lassign [tone -1 80e-12 0.02] times input output
+    format %.1f [expr {[::measure::tone_delay $times $input $output 2e-9 9e-9 rise] * 1e12}]
+} -result 580.0
+
+test tone-bad-edge {an output edge other than rise or fall fails} -body {
+    lassign [tone 1 80e-12 0.02] times input output
+    ::measure::tone_delay $times $input $output 2e-9 9e-9 both
+} -returnCodes error -match glob -result {*must be rise or fall*}
+
 test tone-flat-output {an output with no tone fails} -body {
     lassign [tone -1 80e-12 0.0] times input output
     ::measure::tone_delay $times $input $output 2e-9 9e-9

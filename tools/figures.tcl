@@ -71,10 +71,10 @@ proc figures_step {folder} {
     }
 }
 
-proc figures_tone {folder from to} {
+proc figures_tone {folder from to {edge fall}} {
     set table [data $folder tone.dat]
     set delay [::measure::tone_delay [::measure::column $table time] [::measure::column $table v(in)] \
-                   [::measure::column $table v(out)] $from $to]
+                   [::measure::column $table v(out)] $from $to $edge]
     ::measure::report [dict create delay_ps [expr {$delay * 1e12}]]
 }
 

@@ -281,27 +281,31 @@ proc ::measure::ring_ratio {times input output {edge_start 0}} {
     return [expr {$residual / $overshoot}]
 }
 
-# Delay of a tone through an inverting cell
+# Delay of a tone through the cell
 #
 # Each wave is taken about its own mean over the window. Every rising crossing of the input is paired
-# with the output's next falling crossing, and the delays are averaged.
-proc ::measure::tone_delay {times input output from to} {
+# with the output's next crossing in the direction edge (fall for an inverting cell, rise for one that
+# does not invert), and the delays are averaged.
+proc ::measure::tone_delay {times input output from to {edge fall}} {
+    if {$edge ni {rise fall}} {
+        error "measure: the output edge must be rise or fall, not $edge"
+    }
     set input_mean [mean [window $times $input $from $to]]
     set output_mean [mean [window $times $output $from $to]]
     set delays {}
     set start $from
     while {1} {
-        if {[catch {crossing $times $input $input_mean rise $start} edge] || $edge > $to} {
+        if {[catch {crossing $times $input $input_mean rise $start} rising] || $rising > $to} {
             break
         }
-        if {[catch {crossing $times $output $output_mean fall $edge} response] || $response > $to} {
+        if {[catch {crossing $times $output $output_mean $edge $rising} response] || $response > $to} {
             break
         }
-        lappend delays [expr {$response - $edge}]
-        set start [expr {$edge + 1e-15}]
+        lappend delays [expr {$response - $rising}]
+        set start [expr {$rising + 1e-15}]
     }
     if {[llength $delays] == 0} {
-        error "measure: no input rise followed by an output fall between $from and $to"
+        error "measure: no input rise followed by an output $edge between $from and $to"
     }
     return [mean $delays]
 }
