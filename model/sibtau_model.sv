@@ -18,43 +18,47 @@ module sibtau_model #(
     // STEP_NS, so a source that changes it at a step's own instant may be read one step late.
     localparam real STEP_NS = 0.002;
     localparam real STEP = STEP_NS * 1e-9;
-    localparam int NODES = 6;
-    localparam int T = 0, D = 1, GI = 2, IS = 3, OUT = 4, INL = 5;
-    localparam int COUNT = 45;
+    localparam int NODES = 7;
+    localparam int T = 0, D = 1, GI = 2, IS = 3, G = 4, OUT = 5, INL = 6;
+    localparam int COUNT = 49;
 
     // built-in set: tt, extracted core, typed in from the model bench's sibtau_model.params of
     // signoff sim signoff/sibtau.toml model --corner tt
-    real gm1 = 1.639999e-02;
-    real gmb1 = 1.570279e-03;
-    real gds1 = 1.150872e-03;
+    real gm1 = 1.641422e-02;
+    real gmb1 = 1.571784e-03;
+    real gds1 = 1.151594e-03;
     real r1 = 2.249860e+02;
-    real cgs1 = 8.656719e-14;
-    real cgd1 = 8.195515e-14;
-    real cds1 = 2.768174e-14;
-    real csd1 = 1.674393e-14;
-    real gt = 1.419510e-02;
-    real ct = 2.424914e-13;
-    real gd = 2.465879e-03;
-    real cd = 1.861176e-13;
-    real gmi = 1.099617e-02;
-    real cgsi_t = 6.850371e-14;
-    real cgsi_g = 7.474857e-14;
-    real gms = 2.093017e-02;
-    real cgds_t = 5.750861e-14;
-    real cgds_r = 4.706673e-14;
-    real gr = 9.532785e-04;
-    real cr = 1.191479e-12;
-    real rp [0:7] = '{1.533489e+02, 1.675187e+02, 1.846054e+02, 2.058030e+02, 2.324108e+02, 2.673824e+02, 3.146374e+02, 3.828161e+02};
-    real cgi [0:7] = '{2.734769e-13, 2.627718e-13, 2.539143e-13, 2.469615e-13, 2.385546e-13, 2.353706e-13, 2.341980e-13, 2.349592e-13};
-    real gmf = 2.486488e-02;
-    real cgf_o = 4.411554e-14;
-    real cgf_d = 6.931492e-14;
-    real go = 3.362098e-02;
-    real co = 1.826847e-13;
+    real cgs1 = 8.657194e-14;
+    real cgd1 = 8.196152e-14;
+    real cds1 = 2.768239e-14;
+    real csd1 = 1.673805e-14;
+    real gt = 1.420663e-02;
+    real ct = 2.425002e-13;
+    real gd = 2.483910e-03;
+    real cd = 9.091939e-14;
+    real gmi = 1.100477e-02;
+    real cgsi_t = 6.850646e-14;
+    real cgsi_g = 7.475495e-14;
+    real gms = 2.094562e-02;
+    real cgds_t = 5.751495e-14;
+    real cgds_r = 4.706838e-14;
+    real gr = 5.704916e-03;
+    real cr = 1.282496e-12;
+    real rp [0:7] = '{1.533493e+02, 1.675191e+02, 1.846059e+02, 2.058036e+02, 2.324115e+02, 2.673832e+02, 3.146384e+02, 3.828174e+02};
+    real cgi [0:7] = '{2.734821e-13, 2.627771e-13, 2.539197e-13, 2.469670e-13, 2.385601e-13, 2.353762e-13, 2.342037e-13, 2.349649e-13};
+    real ck_d = 3.044696e-12;
+    real ck_g = 3.044697e-12;
+    real gg = 1.534800e-04;
+    real cg = 4.781655e-14;
+    real gm2 = 1.724596e-02;
+    real cgd2_o = 2.127897e-14;
+    real cgd2_g = 1.380594e-14;
+    real go = 6.740428e-03;
+    real co = 4.841172e-14;
     real cc_o = 1.472230e-11;
     real cc_i = 1.472230e-11;
-    real gl = 6.601579e-03;
-    real cl = 7.594818e-14;
+    real gl = 6.508805e-03;
+    real cl = 7.783795e-14;
 
     real in_g [0:NODES-1];
     real in_c [0:NODES-1];
@@ -119,9 +123,13 @@ module sibtau_model #(
             else if (name == "cgi5") cgi[5] = value;
             else if (name == "cgi6") cgi[6] = value;
             else if (name == "cgi7") cgi[7] = value;
-            else if (name == "gmf") gmf = value;
-            else if (name == "cgf_o") cgf_o = value;
-            else if (name == "cgf_d") cgf_d = value;
+            else if (name == "ck_d") ck_d = value;
+            else if (name == "ck_g") ck_g = value;
+            else if (name == "gg") gg = value;
+            else if (name == "cg") cg = value;
+            else if (name == "gm2") gm2 = value;
+            else if (name == "cgd2_o") cgd2_o = value;
+            else if (name == "cgd2_g") cgd2_g = value;
             else if (name == "go") go = value;
             else if (name == "co") co = value;
             else if (name == "cc_o") cc_o = value;
@@ -161,8 +169,8 @@ module sibtau_model #(
 
         // sum the currents leaving d
         g[D][T] = -(gm1 + gmb1 + gds1);    c[D][T] = -csd1;
-        g[D][D] = 1.0 / r1 + gds1 + gd;    c[D][D] = cgd1 + cd;
-                                           c[D][OUT] = -cgf_d;
+        g[D][D] = 1.0 / r1 + gds1 + gd;    c[D][D] = cgd1 + cd + ck_d;
+                                           c[D][G] = -ck_d;
         in_g[D] = gm1 - 1.0 / r1;          in_c[D] = -cgd1;
 
         // sum the currents leaving Mi's gate, through the Rp bank to vbi
@@ -175,8 +183,14 @@ module sibtau_model #(
         g[IS][IS] = gr;                    c[IS][IS] = cr;
         in_g[IS] = 0.0;                    in_c[IS] = 0.0;
 
-        // sum the currents leaving out, the follower's source
-        g[OUT][D] = -gmf;                  c[OUT][D] = -cgf_o;
+        // sum the currents leaving the stage's gate, through its coupling capacitor and rg
+                                           c[G][D] = -ck_g;
+        g[G][G] = gg;                      c[G][G] = cg + ck_g;
+                                           c[G][OUT] = -cgd2_g;
+        in_g[G] = 0.0;                     in_c[G] = 0.0;
+
+        // sum the currents leaving out, the stage's drain
+        g[OUT][G] = gm2;                   c[OUT][G] = -cgd2_o;
         g[OUT][OUT] = go;                  c[OUT][OUT] = co + cc_o;
                                            c[OUT][INL] = -cc_o;
         in_g[OUT] = 0.0;                   in_c[OUT] = 0.0;

@@ -118,7 +118,7 @@ puts "model.test: parameter files"
 
 test parameters-complete {a complete file reads every parameter} -body {
     dict size [::model::read_parameters [file join $cases model_complete.params]]
-} -result 45
+} -result 49
 
 test parameters-missing {a file without cgd1 fails} -body {
     ::model::read_parameters [file join $cases model_missing.params]
@@ -126,11 +126,11 @@ test parameters-missing {a file without cgd1 fails} -body {
 
 test parameters-garbled {a number with a letter O in it fails} -body {
     ::model::read_parameters [file join $cases model_garbled.params]
-} -returnCodes error -match glob -result {*'1.639999e-O2' is not a number*}
+} -returnCodes error -match glob -result {*'1.641422e-O2' is not a number*}
 
 test parameters-negative {a negative capacitance fails} -body {
     ::model::read_parameters [file join $cases model_negative.params]
-} -returnCodes error -match glob -result {*cgs1 = -8.656719e-14 lies outside*}
+} -returnCodes error -match glob -result {*cgs1 = -8.657194e-14 lies outside*}
 
 test parameters-no-file {a missing file fails} -body {
     ::model::read_parameters [file join $cases model_absent.params]
@@ -148,9 +148,10 @@ proc known_network {} {
     set gmi 11e-3; set cgsi_t 68e-15; set cgsi_g 75e-15
     set gms 21e-3; set cgds_t 57e-15; set cgds_r 47e-15; set gr 0.95e-3; set cr 1.2e-12
     set rp 232.0; set cgi 239e-15
-    set gmf 25e-3; set cgf_o 44e-15; set cgf_d 69e-15; set go 34e-3; set co 183e-15
+    set ck_d 3.04e-12; set ck_g 3.02e-12; set gg 0.15e-3; set cg 48e-15
+    set gm2 17e-3; set cgd2_o 21e-15; set cgd2_g 14e-15; set go 6.7e-3; set co 48e-15
     set cc 14.7e-12; set gl 6.6e-3; set cl 76e-15
-    set nodes {in t d gi is out inl}
+    set nodes {in t d gi is g out inl}
     foreach row $nodes {
         foreach column $nodes {
             set y($row,$column) {0.0 0.0}
@@ -164,9 +165,12 @@ proc known_network {} {
     set y(t,is) [list $gms [expr {-$w * $cgds_t}]]
     set y(d,in) [list [expr {$gm1 - 1.0 / $r1}] [expr {-$w * $cgd1}]]
     set y(d,t) [list [expr {-($gm1 + $gmb1 + $gds1)}] [expr {-$w * $csd1}]]
-    set y(d,d) [list [expr {1.0 / $r1 + $gds1 + $gd}] [expr {$w * ($cgd1 + $cd)}]]
-    set y(d,out) [list 0.0 [expr {-$w * $cgf_d}]]
-    set y(out,d) [list [expr {-$gmf}] [expr {-$w * $cgf_o}]]
+    set y(d,d) [list [expr {1.0 / $r1 + $gds1 + $gd}] [expr {$w * ($cgd1 + $cd + $ck_d)}]]
+    set y(d,g) [list 0.0 [expr {-$w * $ck_d}]]
+    set y(g,d) [list 0.0 [expr {-$w * $ck_g}]]
+    set y(g,g) [list $gg [expr {$w * ($cg + $ck_g)}]]
+    set y(g,out) [list 0.0 [expr {-$w * $cgd2_g}]]
+    set y(out,g) [list $gm2 [expr {-$w * $cgd2_o}]]
     set y(out,out) [list $go [expr {$w * ($co + $cc)}]]
     set y(out,inl) [list 0.0 [expr {-$w * $cc}]]
     set y(inl,out) [list 0.0 [expr {-$w * $cc}]]
@@ -204,8 +208,8 @@ test network-known {the element values of a known network come back with their s
     near $values {gm1 16e-3 gmb1 1.5e-3 gds1 1.2e-3 r1 225.0 cgs1 88e-15 cgd1 82e-15 cds1 28e-15
         csd1 17e-15 gt 14e-3 ct 240e-15 gd 2.5e-3 cd 143e-15 gmi 11e-3 cgsi_t 68e-15 cgsi_g 75e-15
         gms 21e-3 cgds_t 57e-15 cgds_r 47e-15 gr 0.95e-3 cr 1.2e-12 rp4 232.0 cgi4 239e-15
-        gmf 25e-3 cgf_o 44e-15 cgf_d 69e-15 go 34e-3 co 183e-15 cc_o 14.7e-12 cc_i 14.7e-12
-        gl 6.6e-3 cl 76e-15}
+        ck_d 3.04e-12 ck_g 3.02e-12 gg 0.15e-3 cg 48e-15 gm2 17e-3 cgd2_o 21e-15 cgd2_g 14e-15
+        go 6.7e-3 co 48e-15 cc_o 14.7e-12 cc_i 14.7e-12 gl 6.6e-3 cl 76e-15}
 } -result {}
 
 test invert-round-trip {a complex matrix times its inverse is the identity} -body {
@@ -248,7 +252,7 @@ proc run_model {parameters} {
 
 test model-missing {the model stops on a file without cgd1} -body {
     lassign [run_model [file join $cases model_missing.params]] status message
-    list $status [string match "*holds 44 parameters, the model needs 45*" $message]
+    list $status [string match "*holds 48 parameters, the model needs 49*" $message]
 } -result {1 1}
 
 cleanupTests

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable nodes {in t d gi is out inl}
+    variable nodes {in t d gi is g out inl}
     variable codes {0 1 2 3 4 5 6 7}
     variable compared {0 4 7}
 
@@ -22,7 +22,7 @@ namespace eval ::model {
         gt conductance {rest of t with Mi's and Ms's gates held}
         ct capacitance {rest of t with Mi's and Ms's gates held}
         gd conductance {rest of d: RL, the PMOS load, the servo's sense}
-        cd capacitance {rest of d: RL, the PMOS load, the follower's gate, wiring}
+        cd capacitance {rest of d: RL, the PMOS load, the servo's sense, wiring}
         gmi conductance {Mi's transconductance}
         cgsi_t capacitance {Mi's gate to t, as seen at t}
         cgsi_g capacitance {t to Mi's gate, as seen at the gate}
@@ -31,10 +31,14 @@ namespace eval ::model {
         cgds_r capacitance {t to Ms's gate, as seen at the gate}
         gr conductance {Ms's gate: the mirror diode}
         cr capacitance {Ms's gate: XCG and the gates}
-        gmf conductance {the follower's transconductance, d to out}
-        cgf_o capacitance {d to out, as seen at out}
-        cgf_d capacitance {out to d, as seen at d}
-        go conductance {out: the follower's source, its sink and the keeper}
+        ck_d capacitance {the stage's coupling capacitor, as seen at d}
+        ck_g capacitance {the stage's coupling capacitor, as seen at the stage's gate}
+        gg conductance {the stage's gate: rg to the replica, the bypass switches off}
+        cg capacitance {the stage's gate besides its coupling capacitor}
+        gm2 conductance {the stage's transconductance, its gate to out}
+        cgd2_o capacitance {the stage's gate to out, as seen at out}
+        cgd2_g capacitance {out to the stage's gate, as seen at the gate}
+        go conductance {out: the stage's drain, RD with its switch, and the keeper}
         co capacitance {out besides the coupling capacitor}
         cc_o capacitance {coupling capacitor, as seen at out}
         cc_i capacitance {coupling capacitor, as seen at the next cell's input}
@@ -135,7 +139,8 @@ proc ::model::invert {matrix} {
 # Returns a dict from node name to the list of {re im} at each frequency, and the frequencies.
 proc ::model::injection_run {path} {
     set table [::measure::read_table $path]
-    set names {in v(in) t v(xdut.xcore.t) d v(xdut.d) gi v(xdut.xcore.gi) is v(xdut.is_ref) out v(out) inl v(inl)}
+    set names {in v(in) t v(xdut.xcore.t) d v(xdut.d) gi v(xdut.xcore.gi) is v(xdut.is_ref)
+                   g v(xdut.xgain.g) out v(out) inl v(inl)}
     set run [dict create frequency [::measure::column $table frequency]]
     dict for {node vector} $names {
         set values {}
@@ -210,7 +215,8 @@ proc ::model::network_parameters {shared banks frequency} {
     dict set p gt [expr {$g(t,t) - [dict get $p gm1] - [dict get $p gmb1] - [dict get $p gds1]}]
     dict set p ct [expr {$c(t,t) - [dict get $p cgs1]}]
     dict set p gd [expr {$g(d,d) - 1.0 / [dict get $p r1] - [dict get $p gds1]}]
-    dict set p cd [expr {$c(d,d) - [dict get $p cgd1]}]
+    dict set p ck_d [expr {-$c(d,g)}]
+    dict set p cd [expr {$c(d,d) - [dict get $p cgd1] - [dict get $p ck_d]}]
 
     # Mi and Ms with their gates
     dict set p gmi [expr {-$g(t,gi)}]
@@ -222,10 +228,15 @@ proc ::model::network_parameters {shared banks frequency} {
     dict set p gr $g(is,is)
     dict set p cr $c(is,is)
 
-    # follower into the coupling capacitor and the next cell
-    dict set p gmf [expr {-$g(out,d)}]
-    dict set p cgf_o [expr {-$c(out,d)}]
-    dict set p cgf_d [expr {-$c(d,out)}]
+    # stage's gate behind its coupling capacitor from d
+    dict set p ck_g [expr {-$c(g,d)}]
+    dict set p gg $g(g,g)
+    dict set p cg [expr {$c(g,g) - [dict get $p ck_g]}]
+
+    # stage into the coupling capacitor and the next cell
+    dict set p gm2 $g(out,g)
+    dict set p cgd2_o [expr {-$c(out,g)}]
+    dict set p cgd2_g [expr {-$c(g,out)}]
     dict set p go $g(out,out)
     dict set p cc_o [expr {-$c(out,inl)}]
     dict set p co [expr {$c(out,out) - [dict get $p cc_o]}]

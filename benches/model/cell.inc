@@ -14,5 +14,6 @@ iinject_t 0 xdut.xcore.t dc 0 ac 0
 iinject_d 0 xdut.d dc 0 ac 0
 iinject_gi 0 xdut.xcore.gi dc 0 ac 0
 iinject_is 0 xdut.is_ref dc 0 ac 0
+iinject_g 0 xdut.xgain.g dc 0 ac 0
 iinject_out 0 out dc 0 ac 0
 iinject_inl 0 inl dc 0 ac 0

@@ -92,10 +92,11 @@ behind them are in `doc/failures.rst`. The design review and what each finding c
 
 `model/sibtau_model.sv` is a timed real-number model of the cell for system simulations. It steps
 the core's small-signal network by the trapezoidal rule every 2 ps: KCL at the tank node t, at d, at
-Mi's gate and at Ms's gate, then the follower's source and the next cell's input behind the 14.7 pF
-coupling. Every element is measured by the model bench (`make bench BENCH=model CORNER=tt`) on the
-whole cell at that corner's own bias, by AC current injected at each node in turn, and the Rp bank
-at every code. Nothing is fitted to the cell's delay.
+Mi's gate and at Ms's gate, then the gain stage's gate behind its 3 pF coupling capacitor from d,
+the stage's drain at out, and the next cell's input behind the 14.7 pF coupling. Every element is
+measured by the model bench (`make bench BENCH=model CORNER=tt`) on the whole cell at that corner's
+own bias, by AC current injected at each node in turn, and the Rp bank at every code. Nothing is
+fitted to the cell's delay.
 
 | port or parameter | type | function |
 |---|---|---|
