@@ -395,3 +395,59 @@ The first flow run hung for about 11 minutes in its final step while it saved th
 on a dummy load cell that the clock tree builder had added with its output open. The tree is now
 built without dummy loads. Neither of the flow's front ends took ``if (!clear_n || !wake)`` inside
 a register block with an asynchronous clear, so the synchronous clear is now its own branch.
+
+Gain stage after the follower: the follower drives a gate
+---------------------------------------------------------
+
+A common-source stage after the follower, AC-coupled from the follower's output, lifted the cell
+to -5.4 dB at tt and -9.7 dB at slow_hot, but added 14.5 ps at 1 GHz at slow_hot, which took the
+code-4 tone past 95 ps (ac bench, version 2 of the stage). The follower's output resistance of 30
+to 40 ohm, which had driven the next cell's resistive input, now drove the stage's gate of 0.2 to
+0.35 pF, and the follower alone took 15 to 20 ps. Even a stage that gained nothing added 11 ps. The
+follower was removed, and the stage's gate is now coupled from d itself. The records are in
+``doc/attempts/gain_stage_1.rst``.
+
+Gain stage: the cell no longer inverts
+--------------------------------------
+
+With the stage in place of the follower, the 1 GHz tone read 596 ps at slow_hot (tran bench),
+because the tone measurement paired each rising input with the next falling output, as the cell
+with a follower inverted. The tone benches now pair rising edges, and the cell reads 90.9 ps there.
+
+Bias resize: the cold operating point
+-------------------------------------
+
+With the constant-gm loop as 18 single-finger slices, ngspice's gmin and source stepping failed at
+slow_cold, in the core's configuration too, and its transient fallback gave an operating point.
+In the core's configuration, which lacked the cell's solver settings, one run ended with no value.
+In the wake bench the fallback left the sleeping cell with vb near 0 V, so the bias loop, vb and the
+output settled for 326 ns, with ready at 541 ns (wake bench, slow_cold). The core's configuration
+now takes the cell's solver settings, and the loop is six slices of three fingers, which average
+the threshold draws as well and converge directly.
+
+Bias resize: the loop starts late
+---------------------------------
+
+The loop's PMOS gates on vp grew to about 1 pF, and the 20 uA start-up tail took 115 ns after
+bias_en to start the loop at slow_cold (bias block with an enable step). The tail is now four
+copies of ir, which start it after about 50 ns, and its 80 uA flows to vdd once the loop runs.
+
+Gain stage: sleep entry
+-----------------------
+
+After entry the stage's gate hung near threshold on its replica for microseconds, and the stage
+pulled out down while RD's switch was open. The keeper then recharged the 14.7 pF to the next cell
+from vdd, and the pd bench read 10.1 uA 300 to 400 ns after entry at fast_hot. Discharging the gate
+instead pulled 2.4 pC through the 3 pF coupling capacitor out of d, which the vb pin's weak sleeping
+follower restored from vdd, and the bench read 7.7 uA. The stage now has a footer that opens in
+sleep, its gate is held at vbr asleep, within about 0.15 V of its awake bias, and the keeper is
+three devices 8 um long. The bench reads 4.91 uA after entry and 4.25 uA settled at fast_hot.
+
+Gain stage: the output moves at out_en
+--------------------------------------
+
+Without a footer the stage pulled out to ground during the bias phase, while its gate was preset
+and RD's switch was still open. At out_en, out rose by 0.65 V through the 14.7 pF into the next
+cell, whose input then recovered through its servo for about 200 ns (wake bench, slow_cold). The
+footer keeps the stage off until out_en, and the keeper holds out near 0.6 V, close to its awake
+level.

@@ -8,5 +8,5 @@ xbias iref bias_en vb vbr vbi is_ref isv_ref ig_ref vb_ok vdd vss sibtau_bias
 xcore in d vpg is_ref bank_en vbi b0 b1 b2 bank_en vdd vss sibtau_core
 xservo d vbr vpg isv_ref bias_en vdd vss sibtau_servo
 xpreset vpg is_ref out_en vdd vss sibtau_preset
-xgain d out ig_ref vbr out_en vdd vss sibtau_gain
+xgain d out ig_ref vbr bias_en out_en vdd vss sibtau_gain
 .ends sibtau

@@ -42,49 +42,32 @@ xirdis ir enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37
 * so the loop carries no start-up current in operation.
 * The pair is wide because at slow_cold ir sits near 0.46 V, below the threshold of a
 * 2 um device, and a narrow kick left the loop off for 80 ns after bias_en.
-xsttail st ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; 20 uA from 20 uA of iref
-xstkick vp ir st vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
-xstrun vdd vn st vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
+* The tail is four copies of ir, because the loop's gates on vp carry about 1 pF. One copy
+* started the loop 115 ns after bias_en at slow_cold, four start it after 50 ns.
+xsttail st ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; 20 uA each from 20 uA of iref
+xsttail1 st ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xsttail2 st ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xsttail3 st ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xstkick vp ir st vss sg13_lv_nmos w=64u l=0.13u ng=32 as=9.28p ad=9.28p ps=82.4u pd=82.4u
+xstrun vdd vn st vss sg13_lv_nmos w=64u l=0.13u ng=32 as=9.28p ad=9.28p ps=82.4u pd=82.4u
 
-* constant-gm loop, eighteen slices
-* Every slice is its own instance so that the loop averages eighteen draws of threshold and
-* length. A single 1 um device moved the tank current by several percent.
-xna vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u   ; M1 length, about 40 uA/um
-xna1 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna2 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna3 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna4 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna5 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna6 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna7 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna8 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna9 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna10 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna11 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna12 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna13 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna14 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna15 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna16 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xna17 vn vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xnb vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u   ; K = 4
-xnb1 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb2 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb3 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb4 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb5 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb6 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb7 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb8 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb9 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb10 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb11 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb12 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb13 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb14 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb15 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb16 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
-xnb17 vp vn rs vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.87p ps=7.74u pd=7.74u
+* constant-gm loop, six slices
+* Each slice is its own instance, so that the loop averages six draws of threshold, as many as 18
+* single fingers would, and of length. A single 1 um device moved the tank current by several
+* percent. With 18 single-finger slices the sleeping operating point at slow_cold no longer
+* converged and ngspice's transient fallback left vb near 0 V.
+xna vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u   ; M1 length, about 40 uA/um
+xna1 vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u
+xna2 vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u
+xna3 vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u
+xna4 vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u
+xna5 vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u
+xnb vp vn rs vss sg13_lv_nmos w=12u l=0.13u ng=12 as=2.03p ad=1.74p ps=16.0u pd=14.0u   ; K = 4
+xnb1 vp vn rs vss sg13_lv_nmos w=12u l=0.13u ng=12 as=2.03p ad=1.74p ps=16.0u pd=14.0u
+xnb2 vp vn rs vss sg13_lv_nmos w=12u l=0.13u ng=12 as=2.03p ad=1.74p ps=16.0u pd=14.0u
+xnb3 vp vn rs vss sg13_lv_nmos w=12u l=0.13u ng=12 as=2.03p ad=1.74p ps=16.0u pd=14.0u
+xnb4 vp vn rs vss sg13_lv_nmos w=12u l=0.13u ng=12 as=2.03p ad=1.74p ps=16.0u pd=14.0u
+xnb5 vp vn rs vss sg13_lv_nmos w=12u l=0.13u ng=12 as=2.03p ad=1.74p ps=16.0u pd=14.0u
 xrs rs vss vss rppd w=18u l=9.58u b=0   ; 144 ohm, sets gm of the xna slices near 1/rs
 xpb vp vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u   ; 10 uA per 1 um finger
 xpb1 vp vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
