@@ -6,11 +6,11 @@ module sequencer_tb #(
     parameter bit TONE = 1'b1
 );
 
-    // Take the settling times from bias_en's rise in the wake bench at tt and slow_cold (signoff
-    // sim wake, schematic with the extracted core, RTL with OUT_CYCLES = 4). The tone settled 155
-    // and 198 ns after pd's fall, and bias_en rose 21.29 and 21.32 ns after it.
-    localparam real SETTLE_TT_NS        = 133.7;
-    localparam real SETTLE_SLOW_COLD_NS = 176.7;
+    // Take the settling times from bias_en's rise in the wake bench at tt and slow_cold (sign-off
+    // run, extracted core, other blocks schematic, with the gain stage). The tone settled 126 and
+    // 124 ns after pd's fall, and bias_en rose 21.34 and 21.35 ns after it.
+    localparam real SETTLE_TT_NS        = 104.7;
+    localparam real SETTLE_SLOW_COLD_NS = 102.6;
 
     localparam real PI             = 3.14159265358979;
     localparam real PERIOD_NS      = 10.0;

@@ -39,10 +39,44 @@ in every sign-off row. The other rows have not been repeated on the drawn core.
      - -40 C
      - bcs
 
-Drawn core
-----------
+Drawn core, with the gain stage
+-------------------------------
 
-Both runs are ``signoff sim`` of the ac bench at one corner, with the drawn core extracted.
+Both runs are ``signoff sim`` of the ac bench at one corner, with the drawn core extracted, the
+other blocks as schematics and the gain stage in place of the follower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Delay at 1 GHz
+     - Deviation
+     - Gain ripple
+     - Gain floor
+     - Verdict
+   * - slow, cold, high supply
+     - 74.9 ps
+     - 35.3%
+     - 1.20 dB
+     - -7.4 dB
+     - ripple met
+   * - fast devices, slow passives
+     - 65.9 ps
+     - 26.1%
+     - 1.53 dB
+     - -6.3 dB
+     - gain ripple missed by 0.03 dB, listed in signoff/pending
+
+The gain stage left the ripple where the devices are fast and the passives slow within 0.03 dB of
+its earlier miss, 1.53 against 1.56 dB with the follower, while it lifted the floor there from
+-11.6 to -6.3 dB. The stage's own gain, from its gate to out, rises by about 0.2 dB from 1 to
+4 GHz at fast_hot (ac runs of the sign-off deck probed at the stage's gate, before its footer was
+added), so the ripple is still the core's.
+
+Drawn core, with the follower
+-----------------------------
+
+These runs were made before the gain stage replaced the follower.
 
 .. list-table::
    :header-rows: 1
@@ -64,17 +98,13 @@ Both runs are ``signoff sim`` of the ac bench at one corner, with the drawn core
      - 34.5%
      - 1.56 dB
      - -11.6 dB
-     - gain ripple missed by 0.06 dB, listed in signoff/pending
-
-On the drawn core the ripple is met where the supply is high and the devices are slow, and it is
-still missed where the devices are fast and the passives slow, though by 0.06 dB against the
-schematic core's 0.34 dB. Delay flatness and the gain floor are missed in both cases, as at every
-sign-off corner.
+     - gain ripple missed by 0.06 dB
 
 Schematic core
 --------------
 
-These rows come from the schematic core and stand as they were run.
+These rows come from the schematic core and the follower that the cell then had, and stand as they
+were run. The follower's block bench has gone with the follower.
 
 .. list-table::
    :header-rows: 1

@@ -2,15 +2,15 @@ Sibtau datasheet
 ================
 
 Sibtau is a tunable true-time-delay cell for the receive channels of a wideband phased array on
-IHP SG13G2 at 1.2 V. One cell delays a signal by about 55 to 85 ps from 0.5 to 4 GHz, set by a
+IHP SG13G2 at 1.2 V. One cell delays a signal by about 51 to 92 ps from 0.5 to 4 GHz, set by a
 3-bit code, and sleeps behind a power-down pin with a sequenced wake-up. You place one cell, or a
 line of cells, in each array channel between the low-noise amplifier and the combiner, and set
 each channel's code for the steering angle.
 
 The delay comes from a second-order Pade all-pass around one common-source device. Its source sees
 a tank made of a gate-resistor active inductor, and a binary-weighted bank of rppd resistors in the
-inductor's gate tunes the tank. A source follower drives the next cell, and a sequencer wakes the
-bias, the bank and the output in turn.
+inductor's gate tunes the tank. A common-source gain stage, AC-coupled from the core, drives the
+next cell, and a sequencer wakes the bias, the bank and the output in turn.
 
 .. image:: plots/delay_gain.png
 
@@ -42,8 +42,8 @@ Pins
        open on later cells
    * - out
      - analog out
-     - about 0.2 to 0.3 V, held asleep
-     - follower output
+     - about 0.5 to 0.67 V awake, held near 0.6 V asleep
+     - gain stage's drain
    * - iref
      - analog in
      - 20 uA into the pin
@@ -79,7 +79,7 @@ Operating conditions
 The cell is specified from 1.14 to 1.26 V and from -40 to 105 C, with iref at 20 uA and clk at
 100 MHz. The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C), fast_hot
 (ff, 1.26 V, 105 C) and slow_hot (ss, 1.14 V, 105 C), with the kit's matching resistor and
-capacitor corners. The cell draws about 8 mW awake and a few microamps asleep.
+capacitor corners. The cell draws about 10 mW awake and a few microamps asleep.
 
 Driving and loading
 -------------------
@@ -89,11 +89,16 @@ reach ``in`` through a coupling capacitor. The benches use 1 nF from a 50 ohm so
 for the board's capacitor. A series capacitor on chip would have to be about 300 pF to keep its
 high-pass out of the delay at 0.5 GHz, so place it off the macro.
 
-``out`` drives the next cell through 14.7 pF of MIM, two 70 by 70 um cap_cmim in parallel, with
-their bottom plates on ``out``. The next cell holds its own input at its own vb, so the capacitor
-only has to pass the band. The last cell of a line drives its load the same way. The interface of
-a longer cascaded line, with the delay and gain that each cell adds, is not yet designed, and
-``cascade`` stands in ``signoff/pending`` for it.
+``out`` is the drain of the gain stage, about 150 ohm of rppd behind its switch, so its gain is
+set by the load. It expects the next cell's input behind 14.7 pF of MIM, two 70 by 70 um cap_cmim
+in parallel with their bottom plates on ``out``: about 95 ohm in band, R1 over one minus the next
+core's all-pass, with the input device's gate capacitance. Every figure in this datasheet is taken
+with that load. The next cell holds its own input at its own vb, so the capacitor only has to pass
+the band. A lighter load raises the gain and a heavier one lowers it and adds delay, because the
+stage's output resistance is about 150 ohm against that load. The last cell of a line must drive a
+load of the same kind, for example a dummy cell or about 100 ohm behind the same capacitor. The
+interface of a longer cascaded line, with the delay and gain that each cell adds, is not yet
+designed, and ``cascade`` stands in ``signoff/pending`` for it.
 
 Below 0.5 GHz the delay rises steeply (about 140 ps at 0.2 GHz at tt, ac bench), because vbi, the gate bias of
 the inductor's device, is no AC ground for the Rp bank there. Keep the signal above 0.5 GHz.
@@ -121,7 +126,7 @@ The sequencer wakes the cell in four steps after pd falls. The counts are parame
      - the code is loaded into the Rp bank and the sink starts
    * - out_en
      - 13th
-     - the follower starts
+     - the gain stage's footer and drain resistor switch on, and its gate's preset ends
    * - ready
      - 23rd, or the third edge after vb_ok rises if later
      - the tone is settled and vb is at its level
@@ -132,7 +137,8 @@ so a sleeping cell draws no clock current. pd's rise drops every enable at once 
 edge. rst_n resets the sequencer asynchronously, and the clock runs during reset.
 
 From a settled sleep, ready rises about 221 ns after pd's fall. The tone at ``out`` is within
-0.5 dB of its settled amplitude before ready at every corner. ready also waits for vb_ok, a level
+0.5 dB of its settled amplitude 124 to 133 ns after pd's fall over the corners (wake bench), 88 ns
+or more before ready. ready also waits for vb_ok, a level
 detector in the bias block that is high once vb's pull-up has let go, with vb within about 30 mV of
 its level. After a power-up asleep the input's coupling capacitor is discharged, because the
 sleeping reference holds ``in`` on a fraction of a microamp. The first wake-up then charges it
@@ -142,8 +148,9 @@ margin of that first wake-up at every corner.
 Power-down
 ----------
 
-Asleep, the bias gates are discharged to their rails, iref's path is opened, the follower's drain
-switch opens, and the sequencer's clock is stopped at the pin. The reference that holds vb, a weak
+Asleep, the bias gates are discharged to their rails, iref's path is opened, the gain stage's
+footer and drain switch open with its gate held at vbr, and the sequencer's clock is stopped at
+the pin. The reference that holds vb, a weak
 keeper on ``out`` and the leakage of the sequencer and of the analog blocks remain.
 ``doc/sleep_budget.rst`` gives the share of each.
 

@@ -277,8 +277,8 @@ coupling capacitor.
    * - 29, 31
      - A model built on 2*g1*L cannot agree with this core, and even the KCL at d with only M1's gm leaves out about half the delay, because M1's Cgd acts through the near-cancelled numerator.
      - serious
-     - The model applies KCL at t, d, Mi's gate and Ms's gate with every element measured, including M1's Cgs, Cgd and body transconductance, the capacitance between d and t, the Rp bank at every code and Ms's Miller path through its mirror gate, and then the follower's source, the coupling capacitor and the next cell's input as nodes of their own. The single-branch tank, the plain KCL at d and a follower of one pole were tried and failed (``doc/failures.rst``).
-     - ``model.delay_err_pct``: 0.79% at tt, 0.88% at slow_cold, 0.52% at fast_hot, 0.85% at slow_hot, worst of codes 0, 4 and 7 (met)
+     - The model applies KCL at t, d, Mi's gate and Ms's gate with every element measured, including M1's Cgs, Cgd and body transconductance, the capacitance between d and t, the Rp bank at every code and Ms's Miller path through its mirror gate, and then, since the follower was replaced, the gain stage's gate behind its coupling capacitor from d, the stage's drain at out and the next cell's input as nodes of their own. The single-branch tank, the plain KCL at d and a follower of one pole were tried and failed (``doc/failures.rst``).
+     - ``model.delay_err_pct``: 0.73% at tt, 0.51% at slow_cold, 1.63% at fast_hot, 0.64% at slow_hot, worst of codes 0, 4 and 7 (met)
    * - 32
      - Block benches biased like tt at every corner would put the model's parameters 10 to 25% off.
      - serious
@@ -304,3 +304,61 @@ coupling capacitor.
      - minor
      - The benches now join the cells through 14.7 pF of MIM (second review, case 6). Every row of the ac, wake and start-up benches holds at tt and slow_cold, the wake-up at slow_cold at exactly 200 ns.
      - ``ac``, ``wake`` and ``startup`` benches at tt and slow_cold
+
+Review of the gain stage and matching work
+------------------------------------------
+
+Findings 37 to 44 came from reading the plan for the gain stage, the matching resize and the
+core's fourth attempt before they were built. Every figure in the last column is from the sign-off
+run ``signoff run signoff/sibtau.toml`` (extracted core, other blocks schematic) unless it names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 37
+     - The gain stage had no delay budget, while the longest code read 86.4 of 95 ps at slow_hot.
+     - serious
+     - The stage was held to 6 ps at 1 GHz at slow_hot, coupling included. The first two versions, after the follower, added 26 and 14.5 ps, because the follower then drove the stage's gate. The stage now replaces the follower, its gate coupled from d, and adds 4.1 ps at slow_hot (88.0 against 83.9 ps at code 4, ac bench, with and without the stage). Code 7 did not have to move.
+     - ``codes.delay_max_ps``: 91.7 ps at slow_hot, 91.8 ps at slow_cold (met); the stage's record, ``doc/attempts/gain_stage_1.rst``, with the delay with and without the stage at every corner
+   * - 38
+     - A stage between d and the follower has no headroom.
+     - serious
+     - The stage after the follower was built first (74.8 ps and -5.37 dB at tt, 96.7 ps at slow_hot). A stage DC-coupled at d needed a source bypass far above 20 pF (84 to 101 ps at tt with 20 pF). The stage that stands is AC-coupled from d through 3 pF and replaces the follower, so the follower's gate needs no second coupling (70.1 ps and -7.94 dB at tt).
+     - the stage's record, the placements' figures at tt and slow_hot
+   * - 39
+     - The stage's coupled gate and its drain are not at their levels at wake-up.
+     - serious
+     - While out_en is low a switch shorts the gate's 7 kohm, so the gate and its 3 pF reach their bias from the replica before out_en, and a footer keeps the stage off, so out stays at its keeper's level. Asleep the gate is held at vbr, within about 0.15 V of its awake bias, with no current, and three long devices hold out near 0.58 V. A gate held at ground or left to the replica cost 7.7 and 10.1 uA after entry, and a stage without a footer moved out by 0.65 V at out_en (``doc/failures.rst``).
+     - ``wake.settle_ns``: 126 ns at tt, 124 at slow_cold, 133 at fast_hot, 127 at slow_hot (met, within 180 ns); ``pd.idd_ua`` at 105 C: 2.12 uA at tt, 1.25 at slow_cold and slow_hot, 4.91 at fast_hot (met)
+   * - 40
+     - The ripple budget left out the mismatch row.
+     - serious
+     - The matching resize landed with the stage. The stage's own gain rises by about 0.2 dB from 1 to 4 GHz, and the resize narrowed the spread of the core's current, so the worst ripple over the samples fell.
+     - ``ac.gain_flat_db`` over the 10 samples: 0.71 to 1.19 dB (met, 1.46 dB before); over the 30 samples of the delay row 0.54 to 1.22 dB
+   * - 41
+     - The area rule cannot reach the stretch row.
+     - serious
+     - The bias was sized by area to 0.06 only, with the loop, its mirrors and the core's diode as separate instances, for about 2.2 mA. The stretch row is left to the core's sensitivity to the sink current in the core's fourth attempt.
+     - ``ac.delay_1g_ps`` over 30 samples: sigma over mean 0.033 (0.175 before, stretch row missed); ``tran.power_mw`` 10.2 mW at tt (8.05 mW before the resize and the stage)
+   * - 42
+     - The stage's current was under-budgeted.
+     - minor
+     - With the follower gone, the stage takes about 3.3 mA at tt, slightly less than the follower's 3.4 mA, and the gain it gives is bounded by the next cell's input and the delay budget rather than by its current (``doc/attempts/gain_stage_1.rst``).
+     - ``tran.power_mw``: 10.2 mW at tt (met)
+   * - 43
+     - The core attempt left the fast_hot tone delay without margin.
+     - minor
+     - A target of the core's fourth attempt, which is the next work. With the stage the code-4 tone reads 63.3 ps at fast_hot.
+     - ``tran.delay_ps`` at fast_hot: 63.3 ps (met)
+   * - 44
+     - The mismatch ranking was stale.
+     - minor
+     - The contribution runs were repeated on the cell with the MIM coupling before and after the resize. Their sum fell from 0.108 to 0.035 of the mean, and the largest share after the resize is xna's at about 0.020.
+     - ``doc/attempts/delay_mismatch_1.rst``

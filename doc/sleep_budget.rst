@@ -10,10 +10,11 @@ sequencer's routed netlist sits on the measured supply at transistor level, cloc
 Shares at fast_hot
 ------------------
 
-fast_hot (ff, 1.26 V, 105 C) is the binding corner. The split below comes from the pd bench's deck
-at fast_hot with the sequencer moved onto a supply of its own, run by hand on a copy of the
-sign-off deck (``signoff sim signoff/sibtau.toml pd --corner fast_hot``, extracted core, other
-blocks schematic).
+fast_hot (ff, 1.26 V, 105 C) is the binding corner. The totals come from the sign-off run's pd
+bench (extracted core, other blocks schematic, the sequencer's routed netlist). The sequencer's
+share was measured with the sequencer moved onto a supply of its own, on a copy of the sign-off
+deck run by hand, and is unchanged since. The gain stage's share comes from the device currents
+that ngspice printed at the sleeping operating point of the same deck, run by hand.
 
 .. list-table::
    :header-rows: 1
@@ -22,21 +23,30 @@ blocks schematic).
    * - Share
      - Settled (uA)
      - Entry (uA)
-   * - analog blocks and the kit's output buffers
-     - 2.30
-     - 3.20
+   * - gain stage: keeper, drain switch and enable inverters
+     - 0.82
+     - 0.82
+   * - other analog blocks and the kit's output buffers
+     - 2.11
+     - 2.77
    * - sequencer, 15 registers and the kit's clock-gating cell
      - 1.32
      - 1.32
    * - total (pd bench)
-     - 3.62
-     - 4.52
+     - 4.25
+     - 4.91
 
-The entry figure is 0.9 uA above the settled one, because out and the vb reference are still
-moving 300 ns after entry. The keeper on out recharges the 14.7 pF to the next cell, and the vb
-follower's 256 um loads turn off slowly once their tail has gone. Within the analog share the
-reference divider draws 0.30 uA and the vb follower's weak tail 0.30 uA (device currents printed by
-ngspice at the end of the settled run, by hand).
+Of the gain stage's share, 0.67 uA flows through its keeper into the stage itself, which leaks
+0.73 uA through its footer with its gate held at vbr, and 0.12 uA through RD's open switch. The
+footer is 324 um wide for a gain cost of about 0.3 dB; at half the width it would leak about half
+as much and cost about 0.4 dB more. Footers 0.2 and 0.3 um long leaked more, not less, at the same
+on-resistance (1.9 to 2.4 uA). The 4.5 uA aimed for at fast_hot is therefore not reached.
+
+The entry figure is 0.66 uA above the settled one, because the stage's gate and coupling capacitor
+move from their awake bias to vbr after entry, and vb's weak sleeping follower restores the charge
+that this takes through d. Discharging the gate instead, or leaving it to the replica, had put the
+entry figure at 7.7 and 10.1 uA (``doc/failures.rst``). Within the analog share the reference
+divider draws 0.30 uA and the vb follower's weak tail 0.30 uA (measured before the gain stage).
 
 Clock
 -----
@@ -54,5 +64,5 @@ How the share was won
 The first routed sequencer leaked 2.19 uA at fast_hot and took the entry figure to 6.29 uA. The
 flow no longer buffers the ports, the clock tree uses the kit's smaller buffers, the counter has
 4 bits and the state is a thermometer whose bits are the enables. That cut the sequencer to
-1.32 uA. The keeper's devices were lengthened, its pull-up from 0.13 to 4 um, which took about
-0.85 uA off the entry figure. ``doc/failures.rst`` has the steps.
+1.32 uA. The follower's keeper, since replaced with the follower, was lengthened, its pull-up from
+0.13 to 4 um, which took about 0.85 uA off the entry figure. ``doc/failures.rst`` has the steps.

@@ -4,7 +4,7 @@
 
 module sibtau_model #(
     parameter string PARAMETERS = "",
-    parameter real   SETTLE_NS  = 135.0
+    parameter real   SETTLE_NS  = 105.0
 ) (
     input  logic [2:0] code,
     input  logic       bias_en,

@@ -6,7 +6,8 @@ module sibtau_seq #(
     parameter int BIAS_CYCLES = 8,
     parameter int BANK_CYCLES = 2,
     // Hold ready until 200 ns after bias_en, so that it never rises before a tone that meets the
-    // 200 ns wake-up from pd. The wake bench settles about 177 ns after bias_en at slow_cold.
+    // 200 ns wake-up from pd. The wake bench settles 103 to 112 ns after bias_en at the four
+    // corners, so ready keeps 88 ns or more of margin.
     parameter int OUT_CYCLES  = 10
 ) (
     input  logic       clk,

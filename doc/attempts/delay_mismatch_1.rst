@@ -12,7 +12,12 @@ The resize:
 
 - The loop's diode xna became 18 separate 1 um slices and its K = 4 device xnb 18 separate 4 um
   devices, with rs lowered from 2.6 kohm to 144 ohm for the same gm*R at 18 times the current. Both
-  keep L = 0.13 um, so that gm*R still tracks M1.
+  keep L = 0.13 um, so that gm*R still tracks M1. The contribution runs below are of that version.
+  In the cell the slices are now six of three fingers each (3 um and 12 um), because with 18 the
+  sleeping operating point at slow_cold did not converge (``doc/failures.rst``). The kit scales a
+  threshold draw with the instance's area, so six slices of three fingers average as well as 18
+  single ones. Only the 2 nm length draws average over six instead of 18, which raises the xna and
+  xnb length rows below by a factor of about 1.7, to about 0.5 ps each.
 - The loop's PMOS mirrors are four separate 18 um devices on each side.
 - The core's mirror diode XMR became six separate 3 um fingers fed with 600 uA, and the sink's
   ratio went from 28 to 14/3 for the same sink current.
@@ -94,3 +99,12 @@ The 30 samples
      - 61.1 to 69.1
      - 0.028
      - 0.46 to 1.04
+   * - after the resize, gain stage (sign-off run)
+     - 65.3 to 74.1
+     - 0.033
+     - 0.54 to 1.22
+
+The spread with the gain stage in place comes from the sign-off run's ac bench, whose 30 samples
+are other draws than before, because the stage added instances. It is 0.033 of the mean, below the
+target of 0.06 and twice the stretch row's 0.0167. Active power at tt rose from 8.05 to 10.2 mW
+(tran bench) with the resize and the stage together, the resize taking about 2.2 mA of it.

@@ -115,3 +115,56 @@ At wake-up the gate is preset: while out_en is low a switch shorts the 7 kohm, s
 coupling capacitor reach their bias with the replica during the bias and bank phases, and the
 footer keeps the stage off, so out stays at its keeper's level. In sleep the gate is held at vbr,
 within about 0.15 V of its awake bias, and a keeper of three long devices holds out near 0.58 V.
+
+.. list-table:: ac bench, code 4, with the matching resize in both columns
+   :header-rows: 1
+
+   * - Corner
+     - Delay at 1 GHz without, with (ps)
+     - Deviation without, with (%)
+     - Ripple without, with (dB)
+     - Lowest gain without, with (dB)
+   * - tt
+     - 66.4, 70.1
+     - 36.5, 30.3
+     - 0.66, 0.88
+     - -13.74, -7.94
+   * - slow_hot
+     - 83.9, 88.0
+     - 48.4, 43.1
+     - 0.12, 0.21
+     - -16.83, -11.04
+   * - fast_hot
+     - 53.3, 54.7
+     - 25.9, 30.1
+     - 1.00, 1.12
+     - -12.49, -7.32
+   * - slow_cold
+     - 82.7, 87.4
+     - 48.7, 44.4
+     - 0.14, 0.28
+     - -15.39, -9.55
+
+The stage adds 4.1 ps at slow_hot, inside the 6 ps budget, and lifts the cell by 5.2 to 5.8 dB at
+every corner. It lowers the deviation at three corners. The ripple rises by at most 0.22 dB, at tt.
+The stage draws about 3.3 mA at tt against the follower's 3.4 mA.
+
+The sign-off run (``signoff run signoff/sibtau.toml``) gives the rest for version 3, with the drawn
+core extracted and the other blocks as schematics. The input P1dB reads -7.54 dBm at tt, -10.47 at
+slow_cold, -8.29 at slow_hot and -4.95 at fast_hot (p1db bench), the same as with the follower
+within 0.1 dB at tt and slow_cold, because the core compresses first. Active power is 10.2 mW at tt
+(tran bench), against 8.05 mW before the stage and the matching resize, of which the resize takes
+about 2.6 mW. The wake-up reads 124 to 133 ns over the corners and the sleep current 4.91 uA at
+fast_hot after entry (wake and pd benches). The gain ripple over the 10 mismatch samples reads
+1.19 dB at worst, and the 1 GHz tone 91.1 ps at slow_hot, where code 7 reads 91.7 ps (91.8 ps at
+slow_cold), so the bank's code 7 did not have to move.
+
+What bounds the gain
+--------------------
+
+The stage works into the next cell's input, about 95 ohm, and its own drain resistor of about
+150 ohm, so its gain is gm times about 55 ohm, 1.1 to 2.9 dB over the corners. A wider stage gains
+about 0.7 dB more at slow_hot for each further 6 um and loads d with another 1.7 ps there, and a
+larger drain resistor would take the device out of saturation at slow_hot. Closing the 5 dB left at
+slow_hot within the delay budget needs less loss in the core, which is the aim of the core's fourth
+attempt, or a load that is not the next cell's low input resistance.

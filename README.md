@@ -1,25 +1,26 @@
 # Sibtau
 
 Sibtau is a tunable true-time-delay hard macro for the receive channels of a wideband phased-array
-radio on IHP SG13G2 at 1.2 V. One cell gives about 60 to 80 ps of group delay from 0.5 to 4 GHz,
-trimmed by a 3-bit code, and sleeps behind a power-down pin with a sequenced wake-up. The delay
-comes from a second-order Pade all-pass whose tank is a gate-resistor active inductor (one
-sg13_lv_nmos with a passive gate resistor), tuned by a binary-weighted bank of rppd units with PMOS
-switches.
+radio on IHP SG13G2 at 1.2 V. One cell gives about 66 to 73 ps of group delay at 1 GHz at tt (51 to
+92 ps over the corners), usable from 0.5 to 4 GHz and trimmed by a 3-bit code, and sleeps behind
+a power-down pin with a sequenced wake-up. The delay comes from a second-order Pade all-pass whose
+tank is a gate-resistor active inductor (one sg13_lv_nmos with a passive gate resistor), tuned by a
+binary-weighted bank of rppd units with PMOS switches. A common-source gain stage, AC-coupled from
+the all-pass, drives the next cell.
 
 ```
             vb (always on)                      servo holds d at vbr
               |                                     |
  in --+-- Rterm / Rb --+                     +-- PMOS load
       |                |                     |
-      +------------- M1 gate ---- R1 ------- d ---- follower (drain switch) --- out --> next cell
-                        |                                            keeper --+
+      +------------- M1 gate ---- R1 ------- d --||-- gain stage (RD, footer) -- out --> next cell
+                        |                          3 pF   gate preset     keeper --+
                      M1 source = tank node t
                         +-- Mi: drain vdd, gate through the Rp bank to vbi
                         +-- Ms: sink Is, mirrored from the bias block
                         +-- gyrator capacitor from Mi's gate to t
  iref, pd, clk, rst_n, code[2:0] -- sequencer -- bias_en, bank_en, bank[2:0], out_en, ready
-                                   bias block -- Is, If, servo bias, vb, vbr, vbi
+                                   bias block -- Is, the stage's bias, servo bias, vb, vbr, vbi
 ```
 
 ## Results
@@ -36,45 +37,50 @@ sign-off run's own report.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 47.9% at slow_cold (36.5% at tt) | missed, out of reach |
-| delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.68 ps at fast_hot | met |
-| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.131 at slow_hot | missed, open |
-| longest delay (`codes.delay_max_ps`) | at most 95 ps | 86.4 ps at slow_hot | met |
-| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.29 dB at fast_hot | met |
-| gain floor (`ac.gain_min_db`) | at least -6 dB | -16.7 dB at slow_hot (-13.6 dB at tt) | missed, open |
-| input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.4 dBm at slow_cold (-7.4 dBm at tt) | missed at slow_cold, out of reach |
-| step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.0087 at fast_hot | met |
-| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 200 ns at slow_cold (157 ns at tt) | met, with no margin |
-| ready after the tone has settled, a row of the project (`wake.ready_margin_ns`) | at least 0 ns | 21.3 ns at slow_cold (64.2 ns at tt) | met |
-| power-down current at 105 C, with the sequencer's routed netlist (`pd.idd_ua`) | at most 5 uA | 4.52 uA at fast_hot | met |
-| active power (`tran.power_mw`) | at most 20 mW at tt | 8.05 mW at tt | met |
-| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 67.5 ps at tt | met |
-| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 56.4 ps at fast_hot, 84.6 ps at slow_hot | met |
-| servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 82.8 deg at tt | met |
-| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 53.8 ps at fast_hot, 83.4 ps at slow_hot | met |
-| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.63 ps, sample 1 | met |
-| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.46 dB, sample 1 | met |
-| model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 0.88% at slow_cold (0.79% at tt) | met |
+| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 44.4% at slow_cold (30.3% at tt) | missed, out of reach |
+| delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.53 ps at slow_hot | met |
+| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.113 at slow_hot | missed, open |
+| longest delay (`codes.delay_max_ps`) | at most 95 ps | 91.8 ps at slow_cold, 91.7 ps at slow_hot | met |
+| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.12 dB at fast_hot | met |
+| gain floor (`ac.gain_min_db`) | at least -6 dB | -11.0 dB at slow_hot (-7.9 dB at tt) | missed, open |
+| input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.5 dBm at slow_cold (-7.5 dBm at tt) | missed at slow_cold and slow_hot, out of reach |
+| step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.0086 at slow_hot | met |
+| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 133 ns at fast_hot (126 ns at tt, 124 ns at slow_cold) | met |
+| ready after the tone has settled, a row of the project (`wake.ready_margin_ns`) | at least 0 ns | 88.2 ns at fast_hot (95.2 ns at tt) | met |
+| power-down current at 105 C, with the sequencer's routed netlist (`pd.idd_ua`) | at most 5 uA | 4.91 uA at fast_hot | met |
+| active power (`tran.power_mw`) | at most 20 mW at tt | 10.2 mW at tt | met |
+| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 73.7 ps at tt | met |
+| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 63.3 ps at fast_hot, 91.1 ps at slow_hot | met |
+| servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 82.5 deg at tt | met |
+| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 60.2 ps at fast_hot, 89.6 ps at slow_hot | met |
+| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.45 ps, sample 2 | met |
+| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.19 dB, sample 1 | met |
+| model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 1.63% at fast_hot (0.73% at tt) | met |
 | sequencer bench (`logic.failures`) | 0 | 0 | met |
 | sequencer reset test (`logic.reset_unknowns`) | 0 | 0 | met |
 | sequencer setup slack, slow and fast, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 6.31 ns | met |
 | sequencer hold slack, slow and fast, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.072 ns | met |
 | sequencer detailed-route violations (`flow.route_violations`) | 0 | 0 | met |
-| drawn core alone, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 51.9 ps at fast_hot, 77.2 ps at slow_hot (62.8 ps at tt), extracted | met |
-| input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 10.1 at tt, 15.5 at slow_hot | stretch, missed |
-| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.175 over 30 samples | stretch, missed |
+| drawn core alone, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 51.3 ps at fast_hot, 78.9 ps at slow_hot (64.0 ps at tt), extracted | met |
+| input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 12.1 at tt, 18.0 at slow_hot | stretch, missed |
+| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.033 over 30 samples | stretch, missed |
 
 The rows marked out of reach are marked so in the locked limits, each with three recorded attempts
 (`doc/failures.rst` and `doc/attempts/`), and are printed unmet. The kit draws mismatch for every
 cap_cmim, so the MIM between the cells changed the draws that the fixed seeds give, and the
 mismatch rows are other samples than before the MIM (`doc/attempts/gain_flatness_mismatch_1.rst`).
-The level detector in the bias block and the lengthened keeper changed the draws again, so the
-mismatch figures above come from other samples than those of the attempt's record.
+The level detector in the bias block, the matching resize and the gain stage changed the draws
+again, so the mismatch figures above come from other samples than those of the attempts' records.
+The bias was sized for matching (`doc/attempts/delay_mismatch_1.rst`), which took the 1 GHz delay's
+spread from 0.175 to 0.033 of the mean and the worst ripple over the 10 samples from 1.46 to
+1.19 dB, for about 2.2 mA. A common-source gain stage, AC-coupled from the core's output, replaced
+the output follower. It lifts the cell by 5.2 to 5.8 dB at every corner for 4.1 ps at slow_hot, and
+the gain floor is still missed by 5 dB at slow_hot (`doc/attempts/gain_stage_1.rst`).
 
 The drawn core's row comes from `signoff run signoff/sibtau_core.toml`, which checks the delay core
 with its Rp bank (`sibtau_core`) on its own: zero DRC errors, an LVS match, and a capacitance-only
-extraction that its core bench biases with the cell's own input, bias, servo, preset and follower
-blocks. That configuration ends SIGNOFF PASS. An all-pass core was also drawn and run in the chain,
+extraction that its core bench biases with the cell's own input, bias, servo, preset and gain
+stage blocks. That configuration ends SIGNOFF PASS. An all-pass core was also drawn and run in the chain,
 where it missed the delay rows by a wider margin and the 1 GHz tone delay at tt
 (`doc/attempts/delay_and_gain_3.rst`), so the cell keeps the first-cut core.
 
@@ -105,7 +111,7 @@ fitted to the cell's delay.
 | vin | input real | input signal about the bias point, in V, sampled every 2 ps |
 | vout | output real | output signal at `out`, in V |
 | PARAMETERS | string | parameter file written by the model bench; empty keeps the built-in tt set. Icarus 13 takes it only as a literal or a macro |
-| SETTLE_NS | real | wake-up settling after bias_en rises, to within 0.5 dB: about 134 ns at tt and 177 ns at slow_cold (wake bench) |
+| SETTLE_NS | real | wake-up settling after bias_en rises, to within 0.5 dB: about 105 ns at tt and 103 ns at slow_cold (wake bench) |
 
 The model is linear. It knows no compression, no DC levels and no noise.
 
@@ -117,8 +123,9 @@ The PMOS load and RL's switch sit under the vdd rail at the top, with M1, R1 and
 Mi and Ms share the next row, so that t runs on one metal3 band under M1's sources, and Cx sits
 over Mi's left end between t and Mi's gate strap. The Rp bank's units sit side by side under Mi
 between two dummies shorted to their guard rings, with their switches in two rows below and the enable
-and gate logic at the bottom. The bias inverter, Md and the mirror diode stand at the right edge,
-and XCG lies over the lower right, with its top plate joined to is_ref beside the diode.
+and gate logic at the bottom. The bias inverter and Md stand at the right edge. The mirror diode,
+six 3 um fingers, lies below the sink's row at the right, partly under XCG, which covers the lower
+right with its top plate joined to is_ref.
 
 Every finger's via1 covers only the half of the finger under its own strap band, which halves the
 drain to source coupling of full-height metal2. The extraction gives 354 fF of wiring in all, of
@@ -130,7 +137,7 @@ nets belongs to the devices themselves: the fingers' metal1 on t and d, and Mi's
 | in | Metal2 | below R1, left edge |
 | d | Metal3 | over R1's upper end, left edge |
 | vpg | Metal2 | the load's gate strap |
-| is_ref | Metal3 | beside the mirror diode, right edge |
+| is_ref | Metal3 | over the mirror diode's drains, right edge |
 | bias_en | Metal2 | top of the right column |
 | vbi | Metal4 | right end of the upper switch row |
 | b0, b1, b2 | Metal2 | bottom edge of the logic |
@@ -144,7 +151,7 @@ nets belongs to the devices themselves: the fingers' metal1 on t and d, and Mi's
 |---|---|---|---|
 | in | analog in | vb, about 0.91 to 0.95 V, asleep and awake | RF input, DC-coupled to M1's gate |
 | term | analog | | top of the 50 ohm termination; tie to `in` on the first cell of a line, leave open on later cells |
-| out | analog out | about 0.2 to 0.3 V, held by a keeper asleep | follower output |
+| out | analog out | about 0.5 to 0.67 V awake, held near 0.6 V by a keeper asleep | gain stage's drain, drives the next cell through 14.7 pF |
 | iref | analog in | 20 uA into the pin, opened in sleep | reference current from the chip's bias block |
 | code[2:0] | digital in | 0 or vdd | delay code, 0 shortest, 7 longest |
 | pd | digital in | high sleeps | power-down request |
