@@ -24,10 +24,10 @@ sequencer is its RTL in co-simulation.
 Results
 -------
 
-Run with ``make powerup`` before the sources were committed as they stand, on the same circuits,
-benches and sequencer logic as commit e3f9713; what changed after the run is comments in the RTL,
-the documents, the plotting and datasheet scripts and the tests (extracted core, other blocks
-schematic, sequencer RTL in co-simulation). Times are from pd's fall at 10 us.
+Run with ``make powerup`` on the circuits, benches and sequencer logic of commit 741fe6b, with the
+gain stage and the matched bias; what changed after the run is comments in the RTL, the documents,
+the model's default settling time and the sequencer testbench's settling times (extracted core,
+other blocks schematic, sequencer RTL in co-simulation). Times are from pd's fall at 10 us.
 
 .. list-table::
    :header-rows: 1
@@ -39,29 +39,34 @@ schematic, sequencer RTL in co-simulation). Times are from pd's fall at 10 us.
      - ready (ns)
      - ready's margin (ns)
    * - tt
-     - 282
+     - 273
      - 21.3
      - 471
-     - 189
+     - 198
    * - slow_cold
-     - 335
+     - 326
      - 21.3
      - 541
-     - 206
+     - 215
    * - fast_hot
-     - 220
+     - 208
      - 21.3
-     - 411
-     - 191
+     - 421
+     - 213
    * - slow_hot
-     - 364
+     - 342
      - 21.3
      - 521
-     - 157
+     - 179
 
-ready rises after the tone has settled at every corner, 157 ns later at the least (slow_hot). The
-first wake-up after a power-up asleep takes 220 to 364 ns, longer than the 200 ns that the
-wake-up row allows from a settled sleep, because the pull-up must first charge the input's
-coupling capacitor from near 0 V. ready rises 190 to 320 ns later than from a settled sleep
-(221 ns), once vb_ok has risen. A later wake-up starts from a settled sleep. The wake-up row
-itself is judged by the wake bench from the settled sleeping state.
+ready rises after the tone has settled at every corner, 179 ns later at the least (slow_hot). The
+first wake-up after a power-up asleep takes 208 to 342 ns, longer than the 200 ns that the
+wake-up row allows from a settled sleep and than the 124 to 133 ns that the wake bench gives from
+one, because the pull-up must first charge the input's coupling capacitor from near 0 V. ready
+rises 200 to 320 ns later than from a settled sleep (221 ns), once vb_ok has risen. A later
+wake-up starts from a settled sleep. The wake-up row itself is judged by the wake bench from the
+settled sleeping state.
+
+The same run before the gain stage and the matching resize (commit e3f9713) gave 220 to 364 ns
+of settling and 157 ns of ready's margin at the least. The first wake-up is bound by the input's
+coupling capacitor, not by the cell's blocks, so the stage shortened it by 9 to 22 ns only.
