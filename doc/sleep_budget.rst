@@ -38,9 +38,10 @@ that ngspice printed at the sleeping operating point of the same deck, run by ha
 
 Of the gain stage's share, 0.67 uA flows through its keeper into the stage itself, which leaks
 0.73 uA through its footer with its gate held at vbr, and 0.12 uA through RD's open switch. The
-footer is 324 um wide for a gain cost of about 0.3 dB; at half the width it would leak about half
-as much and cost about 0.4 dB more. Footers 0.2 and 0.3 um long leaked more, not less, at the same
-on-resistance (1.9 to 2.4 uA). The 4.5 uA aimed for at fast_hot is therefore not reached.
+footer is 324 um wide for a gain cost of about 0.3 dB. A 120 um footer cost about 0.4 dB more at
+slow_hot (ac runs of the sign-off deck); its leakage was not run, and would be expected to fall
+about with width. Footers 0.2 and 0.3 um long leaked more, not less (1.9 to 2.4 uA at the same
+sleeping operating point). The 4.5 uA aimed for at fast_hot is therefore not reached.
 
 The entry figure is 0.66 uA above the settled one, because the stage's gate and coupling capacitor
 move from their awake bias to vbr after entry, and vb's weak sleeping follower restores the charge

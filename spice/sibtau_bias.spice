@@ -52,9 +52,9 @@ xstkick vp ir st vss sg13_lv_nmos w=64u l=0.13u ng=32 as=9.28p ad=9.28p ps=82.4u
 xstrun vdd vn st vss sg13_lv_nmos w=64u l=0.13u ng=32 as=9.28p ad=9.28p ps=82.4u pd=82.4u
 
 * constant-gm loop, six slices
-* Each slice is its own instance, so that the loop averages six draws of threshold, as many as 18
-* single fingers would, and of length. A single 1 um device moved the tank current by several
-* percent. With 18 single-finger slices the sleeping operating point at slow_cold no longer
+* Each slice is its own instance. The kit scales a threshold draw with the instance's area, so six
+* slices of three fingers average the threshold as well as 18 single fingers would, and the length
+* draws average over six. A single 1 um device moved the tank current by several percent. With 18 single-finger slices the sleeping operating point at slow_cold no longer
 * converged and ngspice's transient fallback left vb near 0 V.
 xna vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u   ; M1 length, about 40 uA/um
 xna1 vn vn vss vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.58p ad=0.29p ps=4.58u pd=2.29u
