@@ -22,7 +22,7 @@ ven en_a 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 xbuf en en_a vbench 0 sg13g2_buf_2
 
 * device under test and the input network that loads vb
-xbias iref en vb vbr vbi is_ref isv_ref ig_ref vb_ok vdd 0 sibtau_bias
+xbias iref en vb vbr vbi is_ref isv_ref ig_ref vb_ok primeb vdd 0 sibtau_bias
 xinput in term vb 0 sibtau_input
 ccouple in src 1n
 rsource src 0 50

@@ -451,3 +451,43 @@ and RD's switch was still open. At out_en, out rose by 0.65 V through the 14.7 p
 cell, whose input then recovered through its servo for about 200 ns (wake bench, slow_cold). The
 footer keeps the stage off until out_en, and the keeper holds out near 0.6 V, close to its awake
 level.
+
+First wake-up after a power-up asleep
+-------------------------------------
+
+The wake-up row was judged from the sleeping operating point only, where every coupling capacitor
+already sits at its level. After a supply ramp with pd high and pd falling 900 ns later, the tone
+settled 282 ns after pd's fall at tt and 340 ns at slow_hot (first_wake bench, run by hand), against
+the 200 ns that the row allows. The sleeping follower had left ``in`` and the board's 1 nF near
+0 V, the keeper had left ``out`` and the 14.7 pF to the next cell near 0 V, and vbr had not risen
+either. At wake-up the pull-up charged the 1 nF through the 50 ohm termination and the source, so
+``in`` lagged vb by a 100 ns time constant, and vb was still 35 mV short 450 ns after pd's fall,
+while ``out`` rose by 0.6 V into the next cell at out_en. ready waited for vb_ok, so it was not
+early. A detector in the bias block now sets a prime while vb is far below vref. The prime runs the
+bias block without its current outputs, and a follower from vbr charges ``out``, until the pull-up
+lets go.
+
+Prime: the sleeping operating point
+-----------------------------------
+
+The prime was first a cross-coupled latch set by an inverter on vb and cleared by vb_ok, which reads
+high only while the bias block runs. That closed a loop through the whole block, and the sleeping
+operating point at fast_hot settled with the latch half set and the block half on, drawing 2.1 mA.
+The pd bench's settled figure then read 5.04 uA at fast_hot as the block switched off. Held by the
+level detector's sense node instead, which is low whenever the block does not run, the latch had
+one operating point, but the solver reached it only through its transient fallback, and in the
+sign-off run the pd bench's wake-up at tt never raised ready. The prime is now a node held by a
+capacitor, set while vb is low and cleared while it is high and sense is low, and the detector
+compares vb with vref through a pull-up 2 um long. With an inverter on vb, or with a 20 um pull-up
+that left its output nearly floating, the wake bench's sleeping operating point still needed the
+transient fallback at tt and slow_cold. Every bench's operating point at every corner now converges
+by gmin stepping (each deck's operating point run by hand).
+
+Out precharge: the follower's channel on out
+--------------------------------------------
+
+The first out precharge was a follower from vbr with its switch at the drain. Awake, its channel
+joined out to vbr, and the gain ripple at fast_hot rose from 1.12 to 1.31 dB (ac bench, by hand).
+A switch between the follower and out passed too little current below about 0.6 V and left out at
+0.13 V at slow_cold. The follower's gate is now grounded outside the prime and switched to vbr
+during it.

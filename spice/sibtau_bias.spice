@@ -25,17 +25,54 @@ xl5 s4 gate s5 vss sibtau_bias_ladder
 xl6 s5 gate vss vss sibtau_bias_ladder
 .ends sibtau_bias_divider
 
-.subckt sibtau_bias iref en vb vbr vbi is_ref isv_ref ig_ref vb_ok vdd vss
+.subckt sibtau_bias iref en vb vbr vbi is_ref isv_ref ig_ref vb_ok primeb vdd vss
 
-* enable inverter, two off devices in sleep
+* enable inverter for the current outputs, two off devices in sleep
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
 xinvn1 enb en inv_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
 xinvn2 inv_s en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
 
+* pin charge detector
+* After a power-up asleep, vb and the board's capacitor on in sit near 0 V, because the sleeping
+* follower sources a fraction of a microamp, while vref follows the supply. The detector then sets
+* the prime, which runs the bias block without its current outputs until the pull-up lets go, so
+* that the pin is charged before the first wake-up. It compares vb with vref, which the solver's
+* gmin stepping pulls down with vb, and its pull-up is strong enough that detb never floats. A
+* threshold to ground, or a pull-up 20 um long, left the sleeping operating point to ngspice's
+* transient fallback.
+xdetp detb vss vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u   ; about 1 uA, only while vb is low
+xdetn detb vref vb vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; on while vb is more than about 0.45 V below vref
+xlowp low detb vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xlown low detb vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+
+* prime hold, set while vb is low, cleared once the pull-up has let go
+* primeb is pulled low while vb is low, pulled high while vb is high and the level detector's
+* sense node is low, which it is whenever the pull-up carries no current or the block does not
+* run, and held by its capacitor in between. A cross-coupled latch in its place gave the sleeping
+* operating point a second, half-set solution, and the solver reached the true one only through its
+* transient fallback.
+xsetn primeb low vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xclearp1 lp low vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xclearp2 primeb sense lp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xcprime primeb vss cap_cmim w=8u l=8u   ; about 0.1 pF, holds the prime for microseconds against leakage at 105 C
+xprimep prime primeb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xprimen prime primeb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+
+* run enable, from bias_en or the prime, two off devices in sleep
+xrunp1 rp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrunp2 runb prime rp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrunn1 runb en rn1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrunn2 rn1 en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrunn3 runb prime rn2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrunn4 rn2 prime vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrunip run runb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrunin1 run runb ri vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrunin2 ri runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * iref input
-xirsw iref en ir vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
+xirsw iref run ir vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
 xirdiode ir ir vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; long, so that the follower tails copy it closely
-xirdis ir enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
+xirdis ir runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.22p ad=0.22p ps=2.37u pd=2.37u
 
 * start-up steering pair
 * The iref copy pulls vp down while vn is low and moves to vdd once the loop runs,
@@ -79,8 +116,8 @@ xpa2 vn vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd
 xpa3 vn vp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=18 as=3.72p ad=3.42p ps=27.4u pd=24.8u
 
 * loop gate discharge
-xvpoff vp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
-xvnoff vn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xvpoff vp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
+xvnoff vn runb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.87u pd=3.87u
 
 * current outputs with series switches
 xisout is_sw vp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=60 as=11.7p ad=11.4p ps=85.4u pd=82.8u   ; 600 uA into the core's six-finger diode
@@ -109,7 +146,7 @@ xvbtail2 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u
 xvbtail3 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 xvbtail4 vbt ir vbts vss sg13_lv_nmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 * second off device under the switched tails, for leakage at 105 C
-xvbtsw vbts en vss vss sg13_lv_nmos w=20u l=0.13u ng=5 as=2.9p ad=2.9p ps=25.8u pd=25.8u
+xvbtsw vbts run vss vss sg13_lv_nmos w=20u l=0.13u ng=5 as=2.9p ad=2.9p ps=25.8u pd=25.8u
 xvbin va vref vbt vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u   ; short, little load on vref
 xvbout vb vb vbt vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.32p ad=2.32p ps=20.6u pd=20.6u
 xvbla vad va vdd vdd sg13_lv_pmos w=256u l=2u ng=64 as=37.1p ad=37.1p ps=297u pd=297u
@@ -144,12 +181,12 @@ xcpb3 ca vb ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5
 xcpb4 ca vb ct vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u
 xcpla ca ca vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=18.6u pd=18.6u
 xcplb c ca vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.32p ad=2.32p ps=18.6u pd=18.6u
-xcoff c en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xcoff c run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * pull-up for the supply ramp and large dips, two off devices asleep
 * There is no matching pull-down. vb only ever has to be lifted, and a one-sided drive cannot
 * limit-cycle against the follower.
-xpullsw pu enb vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=29p ad=29p ps=258u pd=258u
+xpullsw pu runb vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 as=29p ad=29p ps=258u pd=258u
 xpull vb c pu vdd sg13_lv_pmos w=160u l=0.2u ng=40 as=27.8p ad=27.8p ps=206u pd=206u
 
 * level detector, released with the pull-up
@@ -159,7 +196,7 @@ xpull vb c pu vdd sg13_lv_pmos w=160u l=0.2u ng=40 as=27.8p ad=27.8p ps=206u pd=
 * charges the board's capacitor for several hundred ns.
 xsense sense c vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 as=0.7p ad=0.7p ps=8.7u pd=8.7u   ; one finger of xpull
 xsink sense ir vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 2.5 uA, an eighth of ir
-xsenseoff sense enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsenseoff sense runb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xokp1 okm sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xokp2 vb_ok enb okm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xokn1 vb_ok sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

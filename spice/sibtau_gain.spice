@@ -1,6 +1,6 @@
 * Sibtau gain stage
 
-.subckt sibtau_gain d out ig_ref vbr bias_en en vdd vss
+.subckt sibtau_gain d out ig_ref vbr bias_en en primeb vdd vss
 
 * enable inverter and buffer
 xinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -53,5 +53,13 @@ xrdsw top enb vdd vdd sg13_lv_pmos w=80u l=0.2u ng=20 ad=11.6p as=12.18p pd=96.1
 xk1 vdd vbr out vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
 xk2 out out keep vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
 xk3 keep keep vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
+
+* out precharge while the bias block primes the pins after a power-up
+* The keeper alone would take microseconds to lift the 14.7 pF to the next cell from 0 V. The
+* follower's gate is grounded outside the prime, so that awake out sees no channel. A follower
+* switched at its drain loaded out with its channel and cost 0.2 dB of gain at 4 GHz.
+xpcgp pcg primeb vbr vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpcgn pcg primeb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.065p ad=0.065p ps=1.32u pd=1.32u
+xpc vdd pcg out vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; long, for the keeper's lower threshold
 
 .ends sibtau_gain
