@@ -43,7 +43,7 @@ xcoutput_ref_b inl_ref out_ref cap_cmim w=70u l=70u
 xirefl_ref_out irefl_ref irefl_d vddl vddl sg13_lv_pmos w=4u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7u pd=8.7u
 xload_ref inl_ref terml_ref outl_ref irefl_ref vddl vddl 0 0 vddl vddl okl_ref vddl 0 sibtau
 
-.save v(pd) v(out) v(in) v(bias_en) v(ready) v(out_ref) v(xdut.primeb)
+.save v(vdd) v(pd) v(out) v(in) v(bias_en) v(ready) v(out_ref) v(xdut.primeb)
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,8 +53,10 @@ set wr_vecnames
 * 1e-4). The wake bench's 50 ps cap ran 40% longer here for the same settle time.
 tran 10p 1.4u 0 1n
 
-* time the end of the prime, which charges in and out after the ramp
-meas tran primed when v(xdut.primeb)={vdd/2} rise=last
+* time the end of the prime, which charges in and out after the ramp, at half the settled supply
+* (the supply node ramps, so it is taken at its highest)
+let halfvdd = vecmax(v(vdd))/2
+meas tran primed when v(xdut.primeb)={halfvdd} rise=last
 let primed_ns = primed*1e9
 print primed_ns
 
