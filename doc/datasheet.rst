@@ -140,10 +140,18 @@ From a settled sleep, ready rises about 221 ns after pd's fall. The tone at ``ou
 0.5 dB of its settled amplitude 124 to 133 ns after pd's fall over the corners (wake bench), 88 ns
 or more before ready. ready also waits for vb_ok, a level
 detector in the bias block that is high once vb's pull-up has let go, with vb within about 30 mV of
-its level. After a power-up asleep the input's coupling capacitor is discharged, because the
-sleeping reference holds ``in`` on a fraction of a microamp. The first wake-up then charges it
-through the pull-up, and ready waits for that. ``doc/powerup.rst`` has the settle time and ready's
-margin of that first wake-up at every corner.
+its level.
+
+After a supply ramp with pd high, the bias block primes the pins before the first wake-up. Its
+detector sees vb far below its reference, and the block runs vb's follower and pull-up, with its
+current outputs off, and the gain stage precharges ``out``, until the pull-up lets go. The input's
+1 nF coupling capacitor and the 14.7 pF to the next cell are then charged, which the sleeping
+reference, a fraction of a microamp, would take milliseconds to do. The prime ends 0.60 to 0.81 us
+after the start of a 100 ns ramp (fast_hot and slow_cold, first_wake bench). With pd released
+900 ns after the ramp, the tone settles 126 to 162 ns after pd's fall and ready follows 59 ns or
+more later (first_wake bench, worst at fast_hot). A wake-up that begins before the prime has ended
+was not run; it starts with the capacitors partly charged, and ready waits for vb_ok.
+``doc/powerup.rst`` has a first wake-up after 10 us asleep at every corner.
 
 Power-down
 ----------

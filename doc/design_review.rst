@@ -278,7 +278,7 @@ coupling capacitor.
      - A model built on 2*g1*L cannot agree with this core, and even the KCL at d with only M1's gm leaves out about half the delay, because M1's Cgd acts through the near-cancelled numerator.
      - serious
      - The model applies KCL at t, d, Mi's gate and Ms's gate with every element measured, including M1's Cgs, Cgd and body transconductance, the capacitance between d and t, the Rp bank at every code and Ms's Miller path through its mirror gate, and then, since the follower was replaced, the gain stage's gate behind its coupling capacitor from d, the stage's drain at out and the next cell's input as nodes of their own. The single-branch tank, the plain KCL at d and a follower of one pole were tried and failed (``doc/failures.rst``).
-     - ``model.delay_err_pct``: 0.73% at tt, 0.51% at slow_cold, 1.63% at fast_hot, 0.64% at slow_hot, worst of codes 0, 4 and 7 (met)
+     - ``model.delay_err_pct``: 0.87% at tt, 0.35% at slow_cold, 1.71% at fast_hot, 0.82% at slow_hot, worst of codes 0, 4 and 7 (met)
    * - 32
      - Block benches biased like tt at every corner would put the model's parameters 10 to 25% off.
      - serious
@@ -326,7 +326,7 @@ another run.
      - The gain stage had no delay budget, while the longest code read 86.4 of 95 ps at slow_hot.
      - serious
      - The stage was held to 6 ps at 1 GHz at slow_hot, coupling included. The first two versions, after the follower, added 26 and 14.5 ps, because the follower then drove the stage's gate. The stage now replaces the follower, its gate coupled from d, and adds 4.1 ps at slow_hot (88.0 against 83.9 ps at code 4, ac bench, with and without the stage). Code 7 did not have to move.
-     - ``codes.delay_max_ps``: 91.7 ps at slow_hot, 91.8 ps at slow_cold (met); the stage's record, ``doc/attempts/gain_stage_1.rst``, with the delay with and without the stage at every corner
+     - ``codes.delay_max_ps``: 91.8 ps at slow_hot, 91.9 ps at slow_cold (met); the stage's record, ``doc/attempts/gain_stage_1.rst``, with the delay with and without the stage at every corner
    * - 38
      - A stage between d and the follower has no headroom.
      - serious
@@ -336,17 +336,17 @@ another run.
      - The stage's coupled gate and its drain are not at their levels at wake-up.
      - serious
      - While out_en is low a switch shorts the gate's 7 kohm, so the gate and its 3 pF reach their bias from the replica before out_en, and a footer keeps the stage off, so out stays at its keeper's level. Asleep the gate is held at vbr, within about 0.15 V of its awake bias, with no current, and three long devices hold out near 0.58 V. A gate held at ground or left to the replica cost 7.7 and 10.1 uA after entry, and a stage without a footer moved out by 0.65 V at out_en (``doc/failures.rst``).
-     - ``wake.settle_ns``: 126 ns at tt, 124 at slow_cold, 133 at fast_hot, 127 at slow_hot (met, within 180 ns); ``pd.idd_ua`` at 105 C: 2.12 uA at tt, 1.25 at slow_cold and slow_hot, 4.91 at fast_hot (met)
+     - ``wake.settle_ns``: 126 ns at tt, 124 at slow_cold, 133 at fast_hot, 127 at slow_hot (met, within 180 ns); ``pd.idd_ua`` at 105 C: 2.08 uA at tt, 1.24 at slow_cold and slow_hot, 4.85 at fast_hot (met)
    * - 40
      - The ripple budget left out the mismatch row.
      - serious
      - The matching resize landed with the stage. The stage's own gain rises by about 0.2 dB from 1 to 4 GHz, and the resize narrowed the spread of the core's current, so the worst ripple over the samples fell.
-     - ``ac.gain_flat_db`` over the 10 samples: 0.71 to 1.19 dB (met, 1.46 dB before); over the 30 samples of the delay row 0.54 to 1.22 dB
+     - ``ac.gain_flat_db`` over the 10 samples: 0.74 to 1.08 dB (met, 1.46 dB before the resize); over the 30 samples of the delay row 0.51 to 1.40 dB
    * - 41
      - The area rule cannot reach the stretch row.
      - serious
      - The bias was sized by area to 0.06 only, with the loop, its mirrors and the core's diode as separate instances, for about 2.2 mA. The stretch row is left to the core's sensitivity to the sink current in the core's fourth attempt.
-     - ``ac.delay_1g_ps`` over 30 samples: sigma over mean 0.033 (0.175 before, stretch row missed); ``tran.power_mw`` 10.2 mW at tt (8.05 mW before the resize and the stage)
+     - ``ac.delay_1g_ps`` over 30 samples: sigma over mean 0.036 (0.175 before the resize, stretch row missed); ``tran.power_mw`` 10.2 mW at tt (8.05 mW before the resize and the stage)
    * - 42
      - The stage's current was under-budgeted.
      - minor
@@ -355,10 +355,15 @@ another run.
    * - 43
      - The core attempt left the fast_hot tone delay without margin.
      - minor
-     - A target of the core's fourth attempt, which is the next work. With the stage the code-4 tone reads 63.3 ps at fast_hot.
-     - ``tran.delay_ps`` at fast_hot: 63.3 ps (met)
+     - A target of the core's fourth attempt, which is the next work. With the stage the code-4 tone reads 63.6 ps at fast_hot.
+     - ``tran.delay_ps`` at fast_hot: 63.6 ps (met)
    * - 44
      - The mismatch ranking was stale.
      - minor
      - The contribution runs were repeated on the cell with the MIM coupling before and after the resize. Their sum fell from 0.108 to 0.035 of the mean, and the largest share after the resize is xna's at about 0.020.
      - ``doc/attempts/delay_mismatch_1.rst``
+   * - 45
+     - The wake-up row was judged from a settled sleep only; after a power-up asleep the first wake-up took 208 to 342 ns.
+     - serious
+     - The bias block primes the pins after the ramp.
+     - ``first_wake.settle_ns``: 126 to 162 ns (met)

@@ -1,11 +1,13 @@
 Wake-up after a power-up asleep
 ===============================
 
-A cell that powers up with pd high sleeps with its input coupling capacitor discharged, because the
-sleeping reference holds ``in`` on a fraction of a microamp. After a 10 us sleep, ``in`` is still at
-18 mV at fast_hot and 3 mV at slow_hot (the pd bench's deck with the supply ramped, by hand). When
-pd falls, vb's pull-up charges the capacitor, and ready waits for vb_ok, the bias block's detector
-that rises once the pull-up has let go.
+A cell that powers up with pd high would sleep with its input coupling capacitor discharged,
+because the sleeping reference holds ``in`` on a fraction of a microamp. The bias block therefore
+primes the pins after the ramp: its detector sees vb far below its reference, and the block runs
+vb's follower and pull-up, with its current outputs off, while the gain stage precharges ``out``,
+until the pull-up lets go. The sign-off's first_wake bench holds the first wake-up to the wake-up
+row with pd released 900 ns after the ramp. This run sleeps 10 us instead, so that the cell has
+slept well past the prime's end before pd falls.
 
 The run
 -------
@@ -24,10 +26,9 @@ sequencer is its RTL in co-simulation.
 Results
 -------
 
-Run with ``make powerup`` on the circuits, benches and sequencer logic of commit 741fe6b, with the
-gain stage and the matched bias; what changed after the run is comments in the RTL, the documents,
-the model's default settling time and the sequencer testbench's settling times (extracted core,
-other blocks schematic, sequencer RTL in co-simulation). Times are from pd's fall at 10 us.
+Run with ``make powerup`` on the circuits, benches and sequencer logic of commit 4f07696, with the
+prime (extracted core, other blocks schematic, sequencer RTL in co-simulation). Times are from pd's
+fall at 10 us.
 
 .. list-table::
    :header-rows: 1
@@ -39,34 +40,32 @@ other blocks schematic, sequencer RTL in co-simulation). Times are from pd's fal
      - ready (ns)
      - ready's margin (ns)
    * - tt
-     - 273
+     - 127
      - 21.3
-     - 471
-     - 198
+     - 221
+     - 94.2
    * - slow_cold
-     - 326
+     - 124
      - 21.3
-     - 541
-     - 215
+     - 221
+     - 97.3
    * - fast_hot
-     - 208
+     - 143
      - 21.3
-     - 421
-     - 213
+     - 221
+     - 78.2
    * - slow_hot
-     - 342
+     - 164
      - 21.3
-     - 521
-     - 179
+     - 221
+     - 57.3
 
-ready rises after the tone has settled at every corner, 179 ns later at the least (slow_hot). The
-first wake-up after a power-up asleep takes 208 to 342 ns, longer than the 200 ns that the
-wake-up row allows from a settled sleep and than the 124 to 133 ns that the wake bench gives from
-one, because the pull-up must first charge the input's coupling capacitor from near 0 V. ready
-rises 200 to 320 ns later than from a settled sleep (221 ns), once vb_ok has risen. A later
-wake-up starts from a settled sleep. The wake-up row itself is judged by the wake bench from the
-settled sleeping state.
+The first wake-up after 10 us asleep settles in 124 to 164 ns, within the wake-up row's 200 ns at
+every corner, and ready rises at its count of 10 cycles after out_en, 57 ns or more after the
+tone has settled (slow_hot). ready no longer waits for vb_ok, because vb is at its level when pd
+falls. At slow_hot the settle time is 35 ns longer than from the first_wake bench's 1 us of sleep
+(129 ns) and from a settled sleep (127 ns, wake bench); this run saved no internal node, so the
+cause was not traced.
 
-The same run before the gain stage and the matching resize (commit e3f9713) gave 220 to 364 ns
-of settling and 157 ns of ready's margin at the least. The first wake-up is bound by the input's
-coupling capacitor, not by the cell's blocks, so the stage shortened it by 9 to 22 ns only.
+The same run on the cell before the prime (commit 741fe6b) gave 208 to 342 ns of settling, with
+ready 421 to 541 ns after pd's fall, once vb_ok had risen (``doc/failures.rst``).

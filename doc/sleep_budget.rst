@@ -14,7 +14,9 @@ fast_hot (ff, 1.26 V, 105 C) is the binding corner. The totals come from the sig
 bench (extracted core, other blocks schematic, the sequencer's routed netlist). The sequencer's
 share was measured with the sequencer moved onto a supply of its own, on a copy of the sign-off
 deck run by hand, and is unchanged since. The gain stage's share comes from the device currents
-that ngspice printed at the sleeping operating point of the same deck, run by hand.
+that ngspice printed at the sleeping operating point of the same deck, run by hand before the
+prime joined the bias block and the stage. The other analog blocks' share is the rest of the
+total.
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +29,14 @@ that ngspice printed at the sleeping operating point of the same deck, run by ha
      - 0.82
      - 0.82
    * - other analog blocks and the kit's output buffers
-     - 2.11
-     - 2.77
+     - 2.14
+     - 2.71
    * - sequencer, 15 registers and the kit's clock-gating cell
      - 1.32
      - 1.32
    * - total (pd bench)
-     - 4.25
-     - 4.91
+     - 4.28
+     - 4.85
 
 Of the gain stage's share, 0.67 uA flows through its keeper into the stage itself, which leaks
 0.73 uA through its footer with its gate held at vbr, and 0.12 uA through RD's open switch. The
@@ -43,7 +45,10 @@ slow_hot (ac runs of the sign-off deck); its leakage was not run, and would be e
 about with width. Footers 0.2 and 0.3 um long leaked more, not less (1.9 to 2.4 uA at the same
 sleeping operating point). The 4.5 uA aimed for at fast_hot is therefore not reached.
 
-The entry figure is 0.66 uA above the settled one, because the stage's gate and coupling capacitor
+The prime's detector, hold and run gates and the stage's precharge together draw about 0.02 uA at
+the sleeping operating point at fast_hot (device currents of the pd bench's deck, run by hand).
+
+The entry figure is 0.57 uA above the settled one, because the stage's gate and coupling capacitor
 move from their awake bias to vbr after entry, and vb's weak sleeping follower restores the charge
 that this takes through d. Discharging the gate instead, or leaving it to the replica, had put the
 entry figure at 7.7 and 10.1 uA (``doc/failures.rst``). Within the analog share the reference

@@ -37,43 +37,45 @@ sign-off run's own report.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 44.4% at slow_cold (30.3% at tt) | missed, out of reach |
-| delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.53 ps at slow_hot | met |
+| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 44.2% at slow_cold (30.1% at tt) | missed, out of reach |
+| delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.52 ps at slow_hot | met |
 | delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.113 at slow_hot | missed, open |
-| longest delay (`codes.delay_max_ps`) | at most 95 ps | 91.8 ps at slow_cold, 91.7 ps at slow_hot | met |
-| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.12 dB at fast_hot | met |
-| gain floor (`ac.gain_min_db`) | at least -6 dB | -11.0 dB at slow_hot (-7.9 dB at tt) | missed, open |
+| longest delay (`codes.delay_max_ps`) | at most 95 ps | 91.9 ps at slow_cold, 91.8 ps at slow_hot | met |
+| gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.13 dB at fast_hot | met |
+| gain floor (`ac.gain_min_db`) | at least -6 dB | -11.1 dB at slow_hot (-8.0 dB at tt) | missed, open |
 | input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.5 dBm at slow_cold (-7.5 dBm at tt) | missed at slow_cold and slow_hot, out of reach |
 | step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.0086 at slow_hot | met |
-| wake-up with the sequencer (`wake.settle_ns`) | at most 200 ns | 133 ns at fast_hot (126 ns at tt, 124 ns at slow_cold) | met |
+| wake-up with the sequencer, from a settled sleep (`wake.settle_ns`) | at most 200 ns | 133 ns at fast_hot (126 ns at tt, 124 ns at slow_cold) | met |
+| wake-up with the sequencer, pd released 900 ns after a supply ramp with pd high, a row of the project (`first_wake.settle_ns`) | at most 200 ns | 162 ns at fast_hot (128 ns at tt, 126 ns at slow_cold, 129 ns at slow_hot) | met |
 | ready after the tone has settled, a row of the project (`wake.ready_margin_ns`) | at least 0 ns | 88.2 ns at fast_hot (95.2 ns at tt) | met |
-| power-down current at 105 C, with the sequencer's routed netlist (`pd.idd_ua`) | at most 5 uA | 4.91 uA at fast_hot | met |
+| ready after the tone has settled, first wake-up after a power-up asleep, a row of the project (`first_wake.ready_margin_ns`) | at least 0 ns | 59.2 ns at fast_hot (93.2 ns at tt) | met |
+| power-down current at 105 C, with the sequencer's routed netlist (`pd.idd_ua`) | at most 5 uA | 4.85 uA at fast_hot | met |
 | active power (`tran.power_mw`) | at most 20 mW at tt | 10.2 mW at tt | met |
-| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 73.7 ps at tt | met |
-| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 63.3 ps at fast_hot, 91.1 ps at slow_hot | met |
+| 1 GHz tone delay at tt (`tran.delay_ps`) | 60 to 90 ps | 74.0 ps at tt | met |
+| 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 63.6 ps at fast_hot, 91.4 ps at slow_hot | met |
 | servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 82.5 deg at tt | met |
-| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 60.2 ps at fast_hot, 89.6 ps at slow_hot | met |
-| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.45 ps, sample 2 | met |
-| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.19 dB, sample 1 | met |
-| model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 1.63% at fast_hot (0.73% at tt) | met |
+| delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 60.5 ps at fast_hot, 89.8 ps at slow_hot | met |
+| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.53 ps, sample 8 | met |
+| gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.08 dB, sample 4 | met |
+| model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 1.71% at fast_hot (0.87% at tt) | met |
 | sequencer bench (`logic.failures`) | 0 | 0 | met |
 | sequencer reset test (`logic.reset_unknowns`) | 0 | 0 | met |
 | sequencer setup slack, slow and fast, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 6.31 ns | met |
 | sequencer hold slack, slow and fast, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.072 ns | met |
 | sequencer detailed-route violations (`flow.route_violations`) | 0 | 0 | met |
-| drawn core alone, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 51.3 ps at fast_hot, 78.9 ps at slow_hot (64.0 ps at tt), extracted | met |
+| drawn core alone, 1 GHz delay at code 4 (`core.delay_1g_ps`) | 50 to 95 ps | 51.1 ps at fast_hot, 79.1 ps at slow_cold (63.8 ps at tt), extracted | met |
 | input noise at 1 GHz, stretch (`noise.vn_in_nv`) | at most 4 nV/rtHz | 12.1 at tt, 18.0 at slow_hot | stretch, missed |
-| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.033 over 30 samples | stretch, missed |
+| delay spread with mismatch, stretch (`ac.delay_1g_ps`) | sigma/mean at most 0.0167 | 0.036 over 30 samples | stretch, missed |
 
 The rows marked out of reach are marked so in the locked limits, each with three recorded attempts
 (`doc/failures.rst` and `doc/attempts/`), and are printed unmet. The kit draws mismatch for every
 cap_cmim, so the MIM between the cells changed the draws that the fixed seeds give, and the
 mismatch rows are other samples than before the MIM (`doc/attempts/gain_flatness_mismatch_1.rst`).
-The level detector in the bias block, the matching resize and the gain stage changed the draws
-again, so the mismatch figures above come from other samples than those of the attempts' records.
-The bias was sized for matching (`doc/attempts/delay_mismatch_1.rst`), which took the 1 GHz delay's
-spread from 0.175 to 0.033 of the mean and the worst ripple over the 10 samples from 1.46 to
-1.19 dB, for about 2.2 mA. A common-source gain stage, AC-coupled from the core's output, replaced
+The level detector in the bias block, the matching resize, the gain stage and the prime's devices
+changed the draws again, so the mismatch figures above come from other samples than those of the
+attempts' records. The bias was sized for matching (`doc/attempts/delay_mismatch_1.rst`), which took
+the 1 GHz delay's spread from 0.175 to 0.033 of the mean and the worst ripple over the 10 samples
+from 1.46 to 1.19 dB in the run that followed it, for about 2.2 mA. A common-source gain stage, AC-coupled from the core's output, replaced
 the output follower. It lifts the cell by 5.2 to 5.8 dB at every corner for 4.1 ps at slow_hot, and
 the gain floor is still missed by 5 dB at slow_hot (`doc/attempts/gain_stage_1.rst`).
 
@@ -164,7 +166,13 @@ The analog part is the subcircuit `sibtau` in `spice/sibtau.spice`. The sequence
 standard-cell buffers, and reads vb_ok, the bias block's level detector. After pd falls it asserts
 bias_en, then after 8 cycles loads the code and asserts bank_en, after 2 more asserts out_en, and
 raises ready 10 cycles later, about 221 ns after pd's fall at 100 MHz, or later if vb_ok has not
-yet risen. The kit's OR gate at the clk pin stops the clock in sleep ahead of every register and of
+yet risen. After a supply ramp with pd high, the bias block primes the pins on its own: a detector
+sees vb far below its reference, and the block runs vb's follower and pull-up, with its current
+outputs off, and precharges `out`, until the pull-up lets go. The input's coupling capacitor and the
+14.7 pF to the next cell are then charged before the first wake-up. The prime ends 0.60 to 0.81 us
+after the start of a 100 ns ramp (fast_hot and slow_cold, first_wake bench), and a first wake-up
+900 ns after the ramp settles in 126 to 162 ns. A wake-up that begins before the prime has ended
+was not run; it starts with the capacitors partly charged, and ready waits for vb_ok. The kit's OR gate at the clk pin stops the clock in sleep ahead of every register and of
 the kit's clock-gating cell sg13g2_lgcp_1. A source must reach `in` through a coupling capacitor of
 about 1 nF. `out` reaches the next cell on chip through 14.7 pF of MIM (two 70 by 70 um
 cap_cmim). `doc/datasheet.rst` describes the cell for its users.
@@ -209,8 +217,8 @@ a supply bridged by a zero-volt source:
 
     make flow
 
-Run a wake-up after a power-up asleep at every corner, about an hour of one core each, recorded in
-`doc/powerup.rst`:
+Run a wake-up 10 us after a power-up asleep at every corner, about an hour of one core each,
+recorded in `doc/powerup.rst` (the sign-off's first_wake bench releases pd after 1 us):
 
     make powerup
 
