@@ -42,7 +42,8 @@ Pins
        open on later cells
    * - out
      - analog out
-     - about 0.5 to 0.67 V awake, held near 0.6 V asleep
+     - about 0.5 to 0.67 V awake; asleep held by a weak keeper near 0.6 V, but falls well below
+       its awake level with fast devices at 105 C
      - gain stage's drain
    * - iref
      - analog in
@@ -67,7 +68,8 @@ Pins
    * - ready
      - digital out
      -
-     - high once the wake-up has ended and vb is at its level
+     - high once the wake-up has ended and vb is at its level; after a supply ramp the delay
+       still settles for up to about a microsecond after ready rises
    * - vdd, vss
      - supply
      - 1.14 to 1.26 V
@@ -129,7 +131,8 @@ The sequencer wakes the cell in four steps after pd falls. The counts are parame
      - the gain stage's footer and drain resistor switch on, and its gate's preset ends
    * - ready
      - 23rd, or the third edge after vb_ok rises if later
-     - the tone is settled and vb is at its level
+     - the tone is settled and vb is at its level; after a supply ramp the delay still settles for
+       up to about a microsecond after ready rises
 
 The clock must run while the cell wakes, and may keep running asleep: an OR gate at the clk pin,
 which pd holds closed, stops it ahead of every register and ahead of the kit's clock-gating cell,

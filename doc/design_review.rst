@@ -82,7 +82,7 @@ First review
    * - 9
      - P1dB is at risk at slow_cold from the follower's sink headroom.
      - minor
-     - The vb window at slow_cold is part of the bias design. Probed at -10 dBm, the follower stays linear to 0.01 dB, and the compression comes from the core instead: M1 and Mi act as a source-coupled pair that loses 0.35 dB at slow_cold, and the cancellation of M1 against R1 at d multiplies it by 3.2 (``doc/attempts/compression_1.rst`` to ``compression_3.rst``, three attempts). Missed at slow_cold and open.
+     - The vb window at slow_cold is part of the bias design. Probed at -10 dBm, the follower stays linear to 0.01 dB, and the compression comes from the core instead: M1 and Mi act as a source-coupled pair that loses 0.35 dB at slow_cold, and the cancellation of M1 against R1 at d multiplies it by 3.2 (``doc/attempts/compression_1.rst`` to ``compression_3.rst``, three attempts). Missed at the slow corners and also with typical devices at low supply or at -40 C; out of reach.
      - ``p1db.p1db_dbm`` at every corner
    * - 10
      - The load cell on the measured supply would double the power.
@@ -335,7 +335,7 @@ another run.
    * - 39
      - The stage's coupled gate and its drain are not at their levels at wake-up.
      - serious
-     - While out_en is low a switch shorts the gate's 7 kohm, so the gate and its 3 pF reach their bias from the replica before out_en, and a footer keeps the stage off, so out stays at its keeper's level. Asleep the gate is held at vbr, within about 0.15 V of its awake bias, with no current, and three long devices hold out near 0.58 V. A gate held at ground or left to the replica cost 7.7 and 10.1 uA after entry, and a stage without a footer moved out by 0.65 V at out_en (``doc/failures.rst``).
+     - While out_en is low a switch shorts the gate's 7 kohm, so the gate and its 3 pF reach their bias from the replica before out_en, and a footer keeps the stage off, so out stays at its keeper's level. Asleep the gate is held at vbr, within about 0.15 V of its awake bias, with no current, and three long devices hold out near 0.6 V, though with fast devices at 105 C it falls well below its awake level. A gate held at ground or left to the replica cost 7.7 and 10.1 uA after entry, and a stage without a footer moved out by 0.65 V at out_en (``doc/failures.rst``).
      - ``wake.settle_ns``: 126 ns at tt, 124 at slow_cold, 133 at fast_hot, 127 at slow_hot (met, within 180 ns); ``pd.idd_ua`` at 105 C: 2.08 uA at tt, 1.24 at slow_cold and slow_hot, 4.85 at fast_hot (met)
    * - 40
      - The ripple budget left out the mismatch row.
@@ -367,3 +367,8 @@ another run.
      - serious
      - The bias block primes the pins after the ramp.
      - ``first_wake.settle_ns``: 126 to 162 ns (met)
+   * - 46
+     - Three statements claimed too much: where compression fails, out's level asleep, and ready after a supply ramp.
+     - minor
+     - Each is narrowed where it stands.
+     - the README, the datasheet, ``signoff/pending``

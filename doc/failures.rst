@@ -450,7 +450,7 @@ Without a footer the stage pulled out to ground during the bias phase, while its
 and RD's switch was still open. At out_en, out rose by 0.65 V through the 14.7 pF into the next
 cell, whose input then recovered through its servo for about 200 ns (wake bench, slow_cold). The
 footer keeps the stage off until out_en, and the keeper holds out near 0.6 V, close to its awake
-level.
+level, except with fast devices at 105 C, where out falls well below it.
 
 First wake-up after a power-up asleep
 -------------------------------------

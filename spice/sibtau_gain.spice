@@ -48,8 +48,10 @@ xrd top out vss rppd w=10u l=5u b=0
 xrdsw top enb vdd vdd sg13_lv_pmos w=80u l=0.2u ng=20 ad=11.6p as=12.18p pd=96.1u ps=100.9u
 
 * keeper
-* Asleep, out sits near 0.58 V at every corner, within about 80 mV of its awake level, so that
-* the 14.7 pF to the next cell moves little charge when the stage switches on.
+* Asleep, it holds out near 0.6 V, close to its awake level, so that the 14.7 pF to the next
+* cell moves little charge when the stage switches on. With fast devices at 105 C its weak pull-up
+* loses to the leakage of the stage and its footer, and out falls well below its awake level
+* (0.37 V at fast_hot at the pd bench's sleeping operating point).
 xk1 vdd vbr out vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
 xk2 out out keep vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
 xk3 keep keep vss vss sg13_lv_nmos w=0.3u l=8u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u

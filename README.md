@@ -43,7 +43,7 @@ sign-off run's own report.
 | longest delay (`codes.delay_max_ps`) | at most 95 ps | 91.9 ps at slow_cold, 91.8 ps at slow_hot | met |
 | gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.13 dB at fast_hot | met |
 | gain floor (`ac.gain_min_db`) | at least -6 dB | -11.1 dB at slow_hot (-8.0 dB at tt) | missed, open |
-| input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.5 dBm at slow_cold (-7.5 dBm at tt) | missed at slow_cold and slow_hot, out of reach |
+| input P1dB at 2 GHz (`p1db.p1db_dbm`) | at least -8 dBm | -10.5 dBm at slow_cold (-7.5 dBm at tt) | missed at the slow corners and also with typical devices at low supply or at -40 C, out of reach |
 | step ringing at 2 ns, every code (`step.ring_ratio`) | at most 0.1 | 0.0086 at slow_hot | met |
 | wake-up with the sequencer, from a settled sleep (`wake.settle_ns`) | at most 200 ns | 133 ns at fast_hot (126 ns at tt, 124 ns at slow_cold) | met |
 | wake-up with the sequencer, pd released 900 ns after a supply ramp with pd high, a row of the project (`first_wake.settle_ns`) | at most 200 ns | 162 ns at fast_hot (128 ns at tt, 126 ns at slow_cold, 129 ns at slow_hot) | met |
@@ -153,12 +153,12 @@ nets belongs to the devices themselves: the fingers' metal1 on t and d, and Mi's
 |---|---|---|---|
 | in | analog in | vb, about 0.91 to 0.95 V, asleep and awake | RF input, DC-coupled to M1's gate |
 | term | analog | | top of the 50 ohm termination; tie to `in` on the first cell of a line, leave open on later cells |
-| out | analog out | about 0.5 to 0.67 V awake, held near 0.6 V by a keeper asleep | gain stage's drain, drives the next cell through 14.7 pF |
+| out | analog out | about 0.5 to 0.67 V awake; asleep held by a weak keeper near 0.6 V, but falls well below its awake level with fast devices at 105 C | gain stage's drain, drives the next cell through 14.7 pF |
 | iref | analog in | 20 uA into the pin, opened in sleep | reference current from the chip's bias block |
 | code[2:0] | digital in | 0 or vdd | delay code, 0 shortest, 7 longest |
 | pd | digital in | high sleeps | power-down request |
 | clk, rst_n | digital in | | sequencer clock (100 MHz) and asynchronous reset |
-| ready | digital out | | high once the wake-up sequence has ended and vb is at its level |
+| ready | digital out | | high once the wake-up sequence has ended and vb is at its level; after a supply ramp the delay still settles for up to about a microsecond after ready rises |
 | vdd, vss | supply | 1.14 to 1.26 V | |
 
 The analog part is the subcircuit `sibtau` in `spice/sibtau.spice`. The sequencer `sibtau_seq` in
