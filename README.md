@@ -75,7 +75,8 @@ The level detector in the bias block, the matching resize, the gain stage and th
 changed the draws again, so the mismatch figures above come from other samples than those of the
 attempts' records. The bias was sized for matching (`doc/attempts/delay_mismatch_1.rst`), which took
 the 1 GHz delay's spread from 0.175 to 0.033 of the mean and the worst ripple over the 10 samples
-from 1.46 to 1.19 dB in the run that followed it, for about 2.2 mA. A common-source gain stage, AC-coupled from the core's output, replaced
+from 1.46 to 1.19 dB in the run that followed it, for about 2.2 mA. A common-source gain stage,
+AC-coupled from the core's output, replaced
 the output follower. It lifts the cell by 5.2 to 5.8 dB at every corner for 4.1 ps at slow_hot, and
 the gain floor is still missed by 5 dB at slow_hot (`doc/attempts/gain_stage_1.rst`).
 
@@ -168,11 +169,12 @@ bias_en, then after 8 cycles loads the code and asserts bank_en, after 2 more as
 raises ready 10 cycles later, about 221 ns after pd's fall at 100 MHz, or later if vb_ok has not
 yet risen. After a supply ramp with pd high, the bias block primes the pins on its own: a detector
 sees vb far below its reference, and the block runs vb's follower and pull-up, with its current
-outputs off, and precharges `out`, until the pull-up lets go. The input's coupling capacitor and the
-14.7 pF to the next cell are then charged before the first wake-up. The prime ends 0.60 to 0.81 us
+outputs off, while the gain stage precharges `out`, until the pull-up lets go. The input's
+coupling capacitor and the 14.7 pF to the next cell are then charged before the first wake-up. The prime ends 0.60 to 0.81 us
 after the start of a 100 ns ramp (fast_hot and slow_cold, first_wake bench), and a first wake-up
 900 ns after the ramp settles in 126 to 162 ns. A wake-up that begins before the prime has ended
-was not run; it starts with the capacitors partly charged, and ready waits for vb_ok. The kit's OR gate at the clk pin stops the clock in sleep ahead of every register and of
+was not run; it starts with the capacitors partly charged, and ready waits for vb_ok. The kit's
+OR gate at the clk pin stops the clock in sleep ahead of every register and of
 the kit's clock-gating cell sg13g2_lgcp_1. A source must reach `in` through a coupling capacitor of
 about 1 nF. `out` reaches the next cell on chip through 14.7 pF of MIM (two 70 by 70 um
 cap_cmim). `doc/datasheet.rst` describes the cell for its users.
