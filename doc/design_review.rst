@@ -278,7 +278,7 @@ coupling capacitor.
      - A model built on 2*g1*L cannot agree with this core, and even the KCL at d with only M1's gm leaves out about half the delay, because M1's Cgd acts through the near-cancelled numerator.
      - serious
      - The model applies KCL at t, d, Mi's gate and Ms's gate with every element measured, including M1's Cgs, Cgd and body transconductance, the capacitance between d and t, the Rp bank at every code and Ms's Miller path through its mirror gate, and then, since the follower was replaced, the gain stage's gate behind its coupling capacitor from d, the stage's drain at out and the next cell's input as nodes of their own. The single-branch tank, the plain KCL at d and a follower of one pole were tried and failed (``doc/failures.rst``).
-     - ``model.delay_err_pct``: 0.87% at tt, 0.35% at slow_cold, 1.71% at fast_hot, 0.82% at slow_hot, worst of codes 0, 4 and 7 (met)
+     - ``model.delay_err_pct``: 0.87% at tt, 0.34% at slow_cold, 1.72% at fast_hot, 0.83% at slow_hot, worst of codes 0, 4 and 7 (met)
    * - 32
      - Block benches biased like tt at every corner would put the model's parameters 10 to 25% off.
      - serious

@@ -278,6 +278,18 @@ wiring read a stale position until a missing label stopped the script. A via are
 off the 5 nm grid came out 0.195 um wide and Magic wrote no cut for it, which broke LVS, so every
 cut is snapped first and the script stops on any problem that Magic reports while writing the GDS.
 
+Drawn core: strap bands 0.22 um apart
+-------------------------------------
+
+Each multi-finger device's drain and source bands on metal3 stood 0.22 um apart along the device's
+centre line. The bands are wider than 0.39 um and run side by side for the whole device, where the
+kit's rule M3.e asks for 0.24 um, and the 14 devices so strapped broke it. The sign-off's DRC did
+not report it, because the kit deck's M3.e check does not flag two lines that are both wider than
+0.39 um (a separation check of two such boxes gave no marker, run by hand in KLayout); a space check
+on the merged metal3 found all 14. The bands now stand 0.24 um apart, and each row of cuts keeps its
+place on the fingers' metal2, since a row centred in the narrower band moved 5 nm outwards and
+broke the metal2 endcap enclosure of Via2 (V2.c1) at four cuts.
+
 Drawn first-cut core: bank past the delay peak
 ----------------------------------------------
 

@@ -37,9 +37,9 @@ sign-off run's own report.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 44.2% at slow_cold (30.1% at tt) | missed, out of reach |
-| delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.52 ps at slow_hot | met |
-| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.113 at slow_hot | missed, open |
+| delay flatness, 0.5 to 4 GHz (`ac.delay_dev_pct`) | at most 15% | 44.2% at slow_cold (30.0% at tt) | missed, out of reach |
+| delay monotonic in code (`codes.delay_step_min_ps`) | at least 0 ps | 0.55 ps at slow_hot | met |
+| delay range, longest over shortest (`codes.delay_ratio`) | at least 1.4 | 1.114 at slow_hot | missed, open |
 | longest delay (`codes.delay_max_ps`) | at most 95 ps | 91.9 ps at slow_cold, 91.8 ps at slow_hot | met |
 | gain ripple (`ac.gain_flat_db`) | at most 1.5 dB | 1.13 dB at fast_hot | met |
 | gain floor (`ac.gain_min_db`) | at least -6 dB | -11.1 dB at slow_hot (-8.0 dB at tt) | missed, open |
@@ -55,9 +55,9 @@ sign-off run's own report.
 | 1 GHz tone delay, every corner (`tran.delay_ps`) | 50 to 95 ps | 63.6 ps at fast_hot, 91.4 ps at slow_hot | met |
 | servo phase margin (`servo.phase_margin_deg`) | at least 45 deg | 82.5 deg at tt | met |
 | delay after a supply ramp (`startup.delay_ps`) | 50 to 95 ps | 60.5 ps at fast_hot, 89.8 ps at slow_hot | met |
-| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.53 ps, sample 8 | met |
+| monotonic with mismatch, 10 samples (`codes.delay_step_min_ps`) | at least 0 ps | 0.55 ps, sample 8 | met |
 | gain ripple with mismatch, 10 samples (`ac.gain_flat_db`) | at most 1.5 dB | 1.08 dB, sample 4 | met |
-| model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 1.71% at fast_hot (0.87% at tt) | met |
+| model against the cell, codes 0, 4 and 7 (`model.delay_err_pct`) | at most 10% | 1.72% at fast_hot (0.87% at tt) | met |
 | sequencer bench (`logic.failures`) | 0 | 0 | met |
 | sequencer reset test (`logic.reset_unknowns`) | 0 | 0 | met |
 | sequencer setup slack, slow and fast, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 6.31 ns | met |
@@ -83,9 +83,12 @@ the gain floor is still missed by 5 dB at slow_hot (`doc/attempts/gain_stage_1.r
 The drawn core's row comes from `signoff run signoff/sibtau_core.toml`, which checks the delay core
 with its Rp bank (`sibtau_core`) on its own: zero DRC errors, an LVS match, and a capacitance-only
 extraction that its core bench biases with the cell's own input, bias, servo, preset and gain
-stage blocks. That configuration ends SIGNOFF PASS. An all-pass core was also drawn and run in the chain,
-where it missed the delay rows by a wider margin and the 1 GHz tone delay at tt
-(`doc/attempts/delay_and_gain_3.rst`), so the cell keeps the first-cut core.
+stage blocks. That configuration ends SIGNOFF PASS. The kit's own DRC script, with every rule but
+density, reports no violation in the drawn core either. Its M3.e check does not flag two lines that
+are both wider than 0.39 um, so a space check of the merged metal3 was run by hand on this drawing:
+no space under 0.24 um beside a line wider than 0.39 um over a run of more than 1 um. An all-pass
+core was also drawn and run in the chain, where it missed the delay rows by a wider margin and the
+1 GHz tone delay at tt (`doc/attempts/delay_and_gain_3.rst`), so the cell keeps the first-cut core.
 
 Four planted faults stand as `[[fault]]` entries, each a patch in `tests/faults/` that signoff
 applies to a copy: two bank bits crossed at the core's instance (caught by the monotonic row), R1
