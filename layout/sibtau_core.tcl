@@ -134,18 +134,17 @@ proc straps {instance nf w top} {
     set gx0 [expr {$x0 + $pitch / 2.0}]
     set xlast [expr {$x0 + $nf * $pitch}]
     set half [expr {$finger / 2.0 - 0.135}]
-    set upper [list [expr {$ysd + 0.12}] [expr {$ysd + $half - 0.05}]]
-    set lower [list [expr {$ysd - $half + 0.05}] [expr {$ysd - 0.12}]]
+    # Each band with its row of cuts, 0.05 um in from the band's inner edge and 0.06 um from its
+    # outer edge, which keeps the end cuts within the fingers' metal2 by the endcap enclosure (V2.c1)
+    set upper [list [expr {$ysd + 0.12}] [expr {$ysd + $half - 0.05}] [expr {$ysd + 0.17}] [expr {$ysd + $half - 0.11}]]
+    set lower [list [expr {$ysd - $half + 0.05}] [expr {$ysd - 0.12}] [expr {$ysd - $half + 0.11}] [expr {$ysd - 0.17}]]
     rect metal2 [expr {$gx0 - 0.1}] [expr {$ygate - 0.145}] [expr {$xlast - $pitch / 2 + 0.1}] [expr {$ygate + 0.145}]
     foreach group {D S} band [expr {$top eq "D" ? [list $upper $lower] : [list $lower $upper]}] first {0 1} {
-        lassign $band ylo yhi
+        lassign $band ylo yhi cut_lo cut_hi
         rect metal3 [expr {$x0 - 0.1}] $ylo [expr {$xlast + 0.1}] $yhi
         for {set k $first} {$k <= $nf} {incr k 2} {
             set x [expr {$x0 + $k * $pitch}]
-            # Cuts 0.05 um in from the band's inner edge and 0.06 um from its outer edge, which keeps
-            # the end cuts within the fingers' metal2 by the endcap enclosure (V2.c1)
-            if {$ylo > $ysd} {lassign {0.05 0.06} in_lo in_hi} else {lassign {0.06 0.05} in_lo in_hi}
-            rect via2 [expr {$x - 0.1}] [expr {$ylo + $in_lo}] [expr {$x + 0.1}] [expr {$yhi - $in_hi}]
+            rect via2 [expr {$x - 0.1}] $cut_lo [expr {$x + 0.1}] $cut_hi
         }
         dict set result $group [list [expr {$x0 - 0.1}] $ylo [expr {$xlast + 0.1}] $yhi]
     }
